@@ -11,13 +11,13 @@ import gmid  # noqa: E402
 # name, device, L (um), drain class, gm/ID, current (uA), width in spice/ota_core.spice (um)
 # The drain class picks the table's VDS: "low" is its 0.15 V curve, "mid" its vdd/2 curve.
 DEVICES = (
-    ("T0", "nmos", 1.0, "low", 12, 825, 280),
+    ("T0", "nmos", 1.0, "low", 16, 825, 560),
     ("Tin", "nmos", 0.5, "low", 13, 412.5, 88),
     ("T6", "nmos", 1.0, "low", 15, 175, 112),
     ("T5", "nmos", 0.35, "low", 15, 175, 40),
     ("T7", "pmos", 2.0, "mid", 8, 175, 156),
     ("T8", "nmos", 0.35, "mid", 15, 175, 40),
-    ("T2a", "pmos", 0.5, "low", 10, 135, 60),
+    ("T2a", "pmos", 0.5, "low", 12, 130, 90),
     ("T2b", "pmos", 1.0, "low", 9, 190, 160),
     ("T4", "pmos", 0.5, "mid", 12, 150, 88),
     ("T3", "nmos", 2.0, "mid", 12, 150, 100),

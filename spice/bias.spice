@@ -18,19 +18,23 @@ XPm pm_mid pref vdd vdd sg13_lv_pmos w=8u l=1u
 XPtail_top vb_tail pref ptail_mid vdd sg13_lv_pmos w=16u l=0.5u
 XPtail ptail_mid pref vdd vdd sg13_lv_pmos w=8u l=1u
 XNtail_cas vb_tail vcm_in tail_copy vss sg13_lv_nmos w=4.27u l=0.5u
-XNtail tail_copy vb_tail vss vss sg13_lv_nmos w=7u l=1u
+* fingers of T0's width, since the copy's current follows the finger width
+XNtail tail_copy vb_tail vss vss sg13_lv_nmos w=14u l=1u ng=2
 XCtail vb_tail vss cap_cmim w=10u l=10u
 
 * input common mode, a Tin copy over a triode device that sets the tail voltage
+* The triode device is narrow, so the tail sits 0.16 to 0.23 V up and T0 keeps its
+* saturation when the summing nodes fall 60 to 80 mV in phi1.
 XPcmin_top vcm_in pref pcmin_mid vdd sg13_lv_pmos w=16u l=0.5u
 XPcmin pcmin_mid pref vdd vdd sg13_lv_pmos w=8u l=1u
 XNcmin vcm_in vcm_in tail_rep vss sg13_lv_nmos w=4.27u l=0.5u
-XNcmin_low tail_rep vcm_in vss vss sg13_lv_nmos w=1.8u l=1u
+XNcmin_low tail_rep vcm_in vss vss sg13_lv_nmos w=1.3u l=1u
 * 2 pF against the kicks of the sampling switches
 XCcmin vcm_in vss cap_cmim w=36.5u l=36.5u
 
 * splitter gate and CMFB reference
 * T6 and T5 copies share one source node over a triode device that sets the Tin drain.
+* It is narrow, so the Tin drain follows the raised tail.
 * vc_ref has its own branch, so the CMFB charge does not kick vb_split.
 XPsplit_top vb_split pref psplit_mid vdd sg13_lv_pmos w=16u l=0.5u
 XPsplit psplit_mid pref vdd vdd sg13_lv_pmos w=8u l=1u
@@ -38,7 +42,7 @@ XNsplit vb_split vb_split split_src vss sg13_lv_nmos w=12.8u l=1u
 XPref_top vc_ref pref pref_mid vdd sg13_lv_pmos w=16u l=0.5u
 XPref pref_mid pref vdd vdd sg13_lv_pmos w=8u l=1u
 XNref vc_ref vc_ref split_src vss sg13_lv_nmos w=4.6u l=0.35u
-XNsplit_low split_src vb_split vss vss sg13_lv_nmos w=3.4u l=2u
+XNsplit_low split_src vb_split vss vss sg13_lv_nmos w=2.6u l=2u
 XCsplit vb_split vss cap_cmim w=10u l=10u
 XCref vc_ref vss cap_cmim w=10u l=10u
 

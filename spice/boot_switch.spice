@@ -15,8 +15,8 @@ Xchg vdd gate top top sg13_lv_pmos w=2u l=0.13u ng=1
 
 * gate discharge, cascoded since the gate reaches vdd plus the input
 * The cascode source is held at vdd while on, so its drain-source stays below vdd too.
-Xdis1 gate vdd mid vss sg13_lv_nmos w=2u l=0.13u ng=1
-Xdis2 mid on_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xdis1 gate vdd mid vss sg13_lv_nmos w=4u l=0.13u ng=1
+Xdis2 mid on_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 Xdis3 mid on_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * bootstrap phase, gate at 90% 0.3 ns after on at ss -40 C

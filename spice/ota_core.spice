@@ -2,8 +2,10 @@
 .subckt ota_core vdd vss inp inn outp outn int_p int_n fold_p fold_n vc trim_p trim_n vb_tail vb_split vb_ffcas vb_load vb_fold vb_casp vb_casn vb_sink
 
 * tail T0
-* gm/ID 12, 0.825 mA, L 1, mirrored at its own drain voltage in the bias
-XT0 tail vb_tail vss vss sg13_lv_nmos w=280u l=1u ng=41
+* 0.825 mA, L 1, mirrored at its own drain voltage in the bias
+* gm/ID 13 to 20 with 50 to 70 mV over its saturation voltage, so it stays saturated
+* while the summing nodes sit 60 to 80 mV below vcm_in in phi1
+XT0 tail vb_tail vss vss sg13_lv_nmos w=560u l=1u ng=80
 
 * input pair Tin
 * gm/ID 12.5, 0.41 mA, so gm_in near 5.2 mS, L 0.5 for 44 um2 of gate
@@ -22,7 +24,7 @@ XT5n mid_n vc trim_n vss sg13_lv_nmos w=40u l=0.35u ng=8
 XT7p int_p vb_load vdd vdd sg13_lv_pmos w=156u l=2u ng=12
 XT7n int_n vb_load vdd vdd sg13_lv_pmos w=156u l=2u ng=12
 
-* CA, 8 pF from VA to vdd, so wz = gmB/CA sits near 23 MHz
+* CA, 11.2 pF from VA to vdd in two MIMs (8 pF is the largest one), so wz = gmB/CA sits near 20 MHz
 XCcp int_p vdd cap_cmim w=73u l=73u
 XCcn int_n vdd cap_cmim w=73u l=73u
 
@@ -32,12 +34,13 @@ XT8p folding_p vb_ffcas mid_p vss sg13_lv_nmos w=40u l=0.35u ng=4
 XT8n folding_n vb_ffcas mid_n vss sg13_lv_nmos w=40u l=0.35u ng=4
 
 * folding sources, T2a driven by the other side's VA, T2b fixed
-* T2a gm/ID 10, 0.135 mA, so gmB near 1.3 mS
-XT2ap folding_p fold_p vdd vdd sg13_lv_pmos w=60u l=0.5u ng=6
-XT2an folding_n fold_n vdd vdd sg13_lv_pmos w=60u l=0.5u ng=6
+* T2a gm/ID 11 to 14, 0.13 mA, so gmB near 1.6 mS
+* Wide for a low VSG, which lifts VA and gives T6 its drain room at ss 85 C.
+XT2ap folding_p fold_p vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
+XT2an folding_n fold_n vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
 * T2b gm/ID 9, 0.19 mA, L 1 for its drain resistance at 0.2 V
-XT2bp folding_p vb_fold vdd vdd sg13_lv_pmos w=160u l=1u ng=16
-XT2bn folding_n vb_fold vdd vdd sg13_lv_pmos w=160u l=1u ng=16
+XT2bp folding_p vb_fold vdd vdd sg13_lv_pmos w=176u l=1u ng=16
+XT2bn folding_n vb_fold vdd vdd sg13_lv_pmos w=176u l=1u ng=16
 
 * output branches, the p side folding node drives outn
 * T4 gm/ID 12, 0.15 mA, L 0.5
@@ -50,4 +53,6 @@ XT3n outp vb_casn sink_p vss sg13_lv_nmos w=100u l=2u ng=10
 * T1 gm/ID 12, 0.15 mA, L 2 for its drain resistance at 0.2 V
 XT1p sink_n vb_sink vss vss sg13_lv_nmos w=96u l=2u ng=8
 XT1n sink_p vb_sink vss vss sg13_lv_nmos w=96u l=2u ng=8
+XCcp2 int_p vdd cap_cmim w=33u l=33u
+XCcn2 int_n vdd cap_cmim w=33u l=33u
 .ends ota_core
