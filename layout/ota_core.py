@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Drawn ota_core: the kit's PCells placed and strapped by gdstk, sizes read from the schematic."""
 import argparse
+import json
 import os
 import re
 import sys
@@ -321,7 +322,12 @@ def unit_geometry(cell):
     return {"activ": (x0, y0, x1, y1), "strips": strips, "fingers": fingers}
 
 
-def draw_row(draw, wiring, library, kind, units, y0, tie_cells, requests):
+def row_width(library, units):
+    widths = [unit_geometry(library[cell])["activ"] for cell, _, _ in units]
+    return sum(box[2] - box[0] for box in widths) + UNIT_GAP * (len(units) - 1)
+
+
+def draw_row(draw, wiring, library, kind, units, x_start, y0, tie_cells, requests):
     """One row of units: source/drain channel below, gate channel and tie above. Returns its top and marks."""
     geometry = [unit_geometry(library[cell]) for cell, _, _ in units]
     height = geometry[0]["activ"][3] - geometry[0]["activ"][1]
@@ -345,7 +351,7 @@ def draw_row(draw, wiring, library, kind, units, y0, tie_cells, requests):
     gate_y = {net: bar_top + 0.5 + index * TRACK_PITCH for index, net in enumerate(gate_nets)}
     gate_top = bar_top + 0.5 + len(gate_nets) * TRACK_PITCH
 
-    x = 0.0
+    x = x_start
     left = {}
     marks = []
     for (cell, nets, name), shape in zip(units, geometry):
@@ -388,7 +394,7 @@ def draw_row(draw, wiring, library, kind, units, y0, tie_cells, requests):
 
     # substrate or well tie along the row
     tie_y = gate_top + 0.5
-    tie_length = snap(right + 1.0, 0.01)
+    tie_length = snap(right - x_start + 1.0, 0.01)
     if kind == "nmos":
         tie = pcell_name("ptap", tie_length, 0.78, 1)
         requests.setdefault(tie, ("ptap1", {"w": f"{tie_length:.3f}u", "l": "0.78u"}))
@@ -397,7 +403,7 @@ def draw_row(draw, wiring, library, kind, units, y0, tie_cells, requests):
         tie = pcell_name("ntap", tie_length, 1.0, 1)
         requests.setdefault(tie, ("ntap1", {"w": f"{tie_length:.3f}u", "l": "1u"}))
         span = 1.0
-    tie_cells.append((tie, -0.5, tie_y, span, RAIL[kind]))
+    tie_cells.append((tie, x_start - 0.5, tie_y, span, RAIL[kind]))
     top = tie_y + span + 0.6
     return top, right, marks
 
@@ -426,14 +432,17 @@ def build(schematic, gds, devices_gds):
         well_rows = []
         before = len(requests)
         previous_kind = None
+        # rows flush right, so that every track to the spines is short
+        widest = max(row_width(library, units) for _, _, units in rows)
         for kind, label, units in rows:
             if previous_kind == "nmos" and kind == "pmos":
                 y += 2.0
             start = y
-            y, right, row_marks = draw_row(draw, wiring, library, kind, units, y, tie_cells, requests)
+            x_start = snap(widest - row_width(library, units), 0.01)
+            y, right, row_marks = draw_row(draw, wiring, library, kind, units, x_start, y, tie_cells, requests)
             marks.append((label, row_marks))
             if kind == "pmos":
-                well_rows.append((start, y, right))
+                well_rows.append((start, y, x_start))
             previous_kind = kind
         if len(requests) == before:
             break
@@ -456,7 +465,7 @@ def build(schematic, gds, devices_gds):
     if well_rows:
         bottom = min(r[0] for r in well_rows) - 0.2
         ceiling = max(r[1] for r in well_rows) - 0.2
-        draw.rect(NWELL, -1.5, bottom, column_right + 1.5, ceiling)
+        draw.rect(NWELL, min(r[2] for r in well_rows) - 1.5, bottom, column_right + 1.5, ceiling)
 
     # capacitors to the right of the spines
     nets = wiring.order()
@@ -470,10 +479,12 @@ def build(schematic, gds, devices_gds):
     spine_x = {net: column_right + 3.0 + index * SPINE_PITCH for index, net in enumerate(nets)}
     cap_x = column_right + 3.0 + len(nets) * SPINE_PITCH + 8.0
     cap_y = 0.0
+    cap_marks = []
     for name in CAPACITORS:
         device = devices[name]
         cell = library[pcell_name("cmim", device["w"], device["l"], 1)]
         draw.place(cell, cap_x, cap_y)
+        cap_marks.append((name, cap_x, cap_y, cap_x + device["w"], cap_y + device["l"]))
         top_net, bottom_net = device["nets"]["top"], device["nets"]["bottom"]
 
         # top plate: TopMetal1 out to a Metal5 island, then down to Metal4
@@ -520,6 +531,15 @@ def build(schematic, gds, devices_gds):
         sx = spine_x[port]
         draw.rect(PIN_M3, sx, high - 0.55, sx + SPINE, high + 0.05)
         top.add(gdstk.Label(port, (snap(sx + SPINE / 2), snap(high - 0.25)), layer=TEXT_M3[0], texttype=TEXT_M3[1]))
+
+    groups = {}
+    for label, row in marks + [("/".join(CAPACITORS), cap_marks)]:
+        for name, x0, y0, x1, y1 in row:
+            entry = groups.setdefault(label, {"box": [x0, y0, x1, y1], "units": []})
+            box = entry["box"]
+            entry["box"] = [min(box[0], x0), min(box[1], y0), max(box[2], x1), max(box[3], y1)]
+            entry["units"].append([name or "dummy", x0, y0, x1, y1])
+    gds.with_name("ota_core_groups.json").write_text(json.dumps(groups, indent=1))
 
     out = gdstk.Library("ota_core", unit=1e-6, precision=1e-9)
     out.add(top, *top.dependencies(True))
