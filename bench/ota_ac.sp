@@ -1,5 +1,7 @@
 * vetfold OTA open-loop gain, unity-gain frequency and phase margin, 2 pF MIM loads
 .include $ROOT/spice/ota.spice
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/cmfb.spice
 .include $ROOT/bench/ota_fixture.spice
 
 Vdd vdd 0 {vdd}
@@ -29,9 +31,6 @@ let vc_v = v(vc)
 let vcm_in_v = v(vcm_in)
 let va_v = v(xota.cross_p)
 let folding_v = v(xota.xcore.folding_p)
-let tail_ma = 1000*@n.xota.xcore.xt0.nsg13_lv_nmos[ids]
-let t2a_ma = 1000*@n.xota.xcore.xt2ap.nsg13_lv_pmos[ids]
-let gm_in_ms = 1000*@n.xota.xcore.xtinp.nsg13_lv_nmos[gm]
 let supply_ma = -1000*i(vdd)
 echo "out_cm_v = $&out_cm_v"
 echo "cm_error_mv = $&cm_error_mv"
@@ -39,9 +38,6 @@ echo "vc_v = $&vc_v"
 echo "vcm_in_v = $&vcm_in_v"
 echo "va_v = $&va_v"
 echo "folding_v = $&folding_v"
-echo "tail_ma = $&tail_ma"
-echo "t2a_ma = $&t2a_ma"
-echo "gm_in_ms = $&gm_in_ms"
 echo "supply_ma = $&supply_ma"
 
 * figures

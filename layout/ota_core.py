@@ -47,10 +47,12 @@ RAIL = {"nmos": "vss", "pmos": "vdd"}
 
 # wiring
 GRID = 0.005
-TRACK = 0.5
-TRACK_PITCH = 0.8
+TRACK = 0.38
+TRACK_PITCH = 1.0
 SPINE = 0.7
-SPINE_PITCH = 1.1
+SPINE_PITCH = 1.7
+# nets that set the phase margin get the spines nearest the rows
+SHORT_NETS = ["folding_p", "folding_n", "trim_p", "trim_n", "mid_p", "mid_n", "tail"]
 UNIT_GAP = 0.6
 CUT = 0.19
 CUT_SPACE = 0.22
@@ -231,7 +233,7 @@ class Wiring:
         self.tracks.append((net, x_left, y0, y0 + TRACK))
 
     def order(self):
-        nets = []
+        nets = [net for net in SHORT_NETS if any(track[0] == net for track in self.tracks)]
         for net, *_ in self.tracks + [(s[0],) for s in self.stubs]:
             if net not in nets:
                 nets.append(net)
@@ -523,7 +525,7 @@ def build(schematic, gds, devices_gds):
         spans[net] = (min(low, y0), max(high, y1))
     for net, (low, high) in spans.items():
         sx = spine_x[net]
-        draw.rect(METAL[3], sx, low - 0.05, sx + SPINE, high + 0.05)
+        draw.rect(METAL[3], sx, min(low - 0.05, high - 1.0), sx + SPINE, high + 0.05)
 
     # port labels on the spines
     for port in ports:
