@@ -2,13 +2,15 @@
 
 IVERILOG ?= iverilog
 PYTHON ?= python3
+# the kit's PCells need the klayout module, which the EDA tools' Python carries
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 NGSPICE_LIB ?= $(abspath $(dir $(shell command -v ngspice))../lib/ngspice)
 
 RTL = rtl/vetfold_cal.sv
 COSIM_TOP = rtl/vetfold_cal_cosim.sv
 IVERILOG_FLAGS = -g2012 -Wall -Wno-timescale
 
-.PHONY: all rtl test check top clean
+.PHONY: all rtl gds rule-check layout-picture test check top clean
 
 all: rtl
 
@@ -23,6 +25,19 @@ build/rtl/vetfold_cal.vvp: $(COSIM_TOP) $(RTL)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s vetfold_cal_cosim -o $@ $(COSIM_TOP) $(RTL)
 
+# drawn ota_core, always rebuilt from the schematic's sizes (a second or two)
+gds:
+	$(LAYOUT_PYTHON) layout/ota_core.py
+
+# our own LU.b and wide-metal spacing measure on the drawn core
+rule-check: gds
+	$(PYTHON) scripts/rule_check.py build/gds/ota_core.gds
+
+# picture of the drawn core with its matched groups
+layout-picture: gds
+	$(PYTHON) scripts/plot_layout.py build/gds/ota_core.gds build/gds/ota_core_groups.json \
+		--output doc/ota_core_layout.png
+
 # tests/test_sequence.py compiles and runs the Icarus sequence bench
 test: rtl
 	$(PYTHON) -m pytest -q tests/
@@ -33,10 +48,15 @@ top: rtl
 	SIGNOFF_DIR=$$(dirname $$(find build/top -name top.txt | head -n 1)) \
 		$(PYTHON) scripts/plot_top.py --output $(CURDIR)/doc/top_tt.png
 
-# everything that CI runs: build, signoff and the tests
-check: rtl
-	signoff run signoff/vetfold.toml
-	$(PYTHON) -m pytest -q tests/
+# everything that CI runs: build, signoff of both configurations and the tests
+# Every step runs even when one before it fails, so that CI shows them all.
+check: rtl gds
+	status=0; \
+	$(PYTHON) scripts/rule_check.py build/gds/ota_core.gds || status=1; \
+	signoff run signoff/ota_core.toml || status=1; \
+	signoff run signoff/vetfold.toml || status=1; \
+	$(PYTHON) -m pytest -q tests/ || status=1; \
+	exit $$status
 
 clean:
-	rm -rf build/rtl
+	rm -rf build/rtl build/gds

@@ -146,3 +146,32 @@ Output common mode 12 mV below vcm_out in steady state (``startup``, open)
    and a bottom-plate switch of 3 um (not adopted) -9.2 mV. The plan is to
    give T0 more drain room or width, so that the tail does not follow the
    input common mode.
+
+Drawn OTA core
+--------------
+
+Via4 array too dense under the capacitor's top-plate strap (``signoff run signoff/ota_core.toml``, DRC)
+   The island that takes TopMetal1 down to Metal4 held a five by five Via4
+   array at the plain 0.22 um space, which V4.b1 forbids for arrays above
+   three by three. The array now uses 0.29 um.
+
+Pin shape beyond its metal (same run, DRC)
+   A port whose spine carried a single track got a spine shorter than its
+   0.6 um pin shape (Pin.f_M3). Every spine is now at least 1 um long.
+
+ota_ac gave no figures on the extracted core (``ota_ac``, tt_27C_1v20, extracted)
+   The deck printed the tail current, T2a's current and gm_in from device
+   probes, and the extracted netlist numbers its devices afresh, so ngspice
+   stopped on the probes. We dropped those three prints. The operating-point
+   voltages and the supply current are still printed.
+
+Phase margin 58.8 deg instead of 61.8 deg (``ota_ac``, tt_27C_1v20, extracted)
+   The first drawing put 210 fF of wiring on each folding node and 139 fF on
+   each splitter source, mostly Metal2 tracks 0.5 um wide at 0.3 um space
+   running to spines at the far end of the spine field. The tracks are now
+   0.38 um wide at 0.62 um space, the spines 1 um apart, and the folding
+   nodes, splitter sources, T5/T8 nodes and tail have the spines nearest the
+   rows. That gives 72 fF and 54 fF, and 60.3 deg with 106.1 MHz and
+   86.2 dB at typical. Over the four corners of ``signoff run
+   signoff/ota_core.toml`` the margin is 57.5 to 62.0 deg, lowest at
+   ff_m40C_1v32.

@@ -100,25 +100,76 @@ met are in `signoff/pending`.
 
 The offset after calibration is the integrator's mean step per cycle with zero
 input, over eight cycles, as a magnitude. Noise is estimated from `.noise`,
-since ngspice has no periodic noise analysis. The model, the drawn OTA and the
-logic's flow are not built yet.
+since ngspice has no periodic noise analysis. The model and the logic's flow
+are not built yet.
+
+Since ota_core was drawn, `signoff/vetfold.toml` simulates its extracted
+netlist in every bench. The table above was made before that. On the extracted
+core, `signoff sim signoff/vetfold.toml ota_ac --corner tt_27C_1v20` gives
+86.2 dB, 106.1 MHz and 60.3 deg.
 
 ![Power-up, calibration and integration at typical](doc/top_tt.png)
+
+## Drawn OTA core
+
+`layout/ota_core.py` draws ota_core with gdstk from the kit's own PCells, which
+it makes one at a time with KLayout's Python module. It reads every W, L and
+ng from `spice/ota_core.spice` and splits each device into units, so a resize
+of the schematic needs no edit of the script, and it stops on any line of the
+schematic that it cannot draw. Each matched pair lies in rows of units with a
+shorted dummy at each end, and every row has its own substrate or well tie
+along it. Sources, drains and gates reach Metal2 tracks below and above each
+row, and each net has one Metal3 spine to the right of the rows. The folding
+nodes, the splitter sources, the T5/T8 nodes and the tail have the spines
+nearest the rows, because their wiring sets the phase margin.
+
+| Group | Arrangement |
+|---|---|
+| Tinp/Tinn | two rows, ABBA over BAAB, units of two fingers |
+| T2ap/T2an, T2bp/T2bn | two rows each, balanced rows over their complements |
+| T1, T3, T4, T5, T6, T7, T8 pairs | one row each, interdigitated ABBA |
+| T0 | one row |
+| XCcp, XCcn | the kit's MIM, top plate on int_p and int_n |
+
+Every port is labelled on its Metal3 spine, and int_p, int_n, fold_p and
+fold_n stay separate pins, so that the ota level or a loop bench joins them.
+
+![ota_core as drawn](doc/ota_core_layout.png)
+
+`signoff/ota_core.toml` signs off the extracted core alone (DRC, LVS,
+extraction with capacitance, and the phase margin with 2 pF on each output at
+the four corners), with a planted layout fault in
+`tests/faults/tin_gate_via.patch` that LVS must catch. A whole run of it took
+under half a minute and 40 CPU-seconds. On the extracted core the phase margin
+is 57.5 deg at ff_m40C_1v32 and 60.3 deg at tt_27C_1v20, against 55.
+
+`scripts/rule_check.py` is our own measure of two of the kit's rules from the
+SG13G2 Layout Rules (sections 7.2.2, 5.16, 5.17 and 5.25): every part of an N+
+Activ outside NWell lies within 20 um of a contacted substrate tie (LU.b), and
+the space beside a wide line holds over its parallel run (M1.e, M1.f, Mn.e,
+Mn.f, TM2.bR). It exits non-zero on any violation or on a file it cannot read.
+
+    make gds              # build/gds/ota_core.gds
+    make rule-check       # our own LU.b and wide-metal spacing measure
+    make layout-picture   # doc/ota_core_layout.png
 
 ## Running it
 
 The tools that the project needs are `signoff` (the project's sign-off
 command, which judges every row against the specification's limits), ngspice
 45 with d_cosim, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, GNU
-make, and Python 3 with pytest, numpy and matplotlib.
+make, and Python 3 with pytest, numpy, matplotlib and gdstk. The layout
+script runs in the Python that carries KLayout's module (`$PYTHON_EXE`), with
+gdstk installed there too.
 
 The whole circuit at typical, power-up, calibration and integration, with a
 plot of the outputs and the trim code in `doc/top_tt.png`:
 
     make top
 
-Everything that CI runs, the build, `signoff run signoff/vetfold.toml` whole
-and the project's tests:
+Everything that CI runs, the build with the drawn core, our own rule check,
+`signoff run` whole on `signoff/ota_core.toml` and `signoff/vetfold.toml`, and
+the project's tests:
 
     make check
 
