@@ -227,14 +227,14 @@ class Wiring:
 
     def __init__(self):
         self.tracks = []   # (net, x_left, y0, y1)
-        self.stubs = []    # (net, layer, x_left, y0, y1), Metal4 pieces ending on a spine
+        self.stubs = []    # (net, y0, y1), Metal4 straps ending on a spine
 
     def track(self, net, x_left, y0):
         self.tracks.append((net, x_left, y0, y0 + TRACK))
 
     def order(self):
         nets = [net for net in SHORT_NETS if any(track[0] == net for track in self.tracks)]
-        for net, *_ in self.tracks + [(s[0],) for s in self.stubs]:
+        for net, *_ in self.tracks + self.stubs:
             if net not in nets:
                 nets.append(net)
         return nets
@@ -242,7 +242,7 @@ class Wiring:
 
 # rows of transistor units
 
-def row_units(kind, slots, devices, cells, requests):
+def row_units(kind, slots, devices, requests):
     """Units of one row as (cell name, nets, device name or None for a dummy)."""
     units = []
     for name, fingers in slots:
@@ -280,7 +280,7 @@ def plan_rows(devices):
         if style == "single":
             (name,) = names
             slots = [(name, devices[name]["ng"])]
-            rows.append((kind, name, row_units(kind, slots, devices, None, requests)))
+            rows.append((kind, name, row_units(kind, slots, devices, requests)))
             continue
 
         first, second = (devices[name] for name in names)
@@ -291,7 +291,7 @@ def plan_rows(devices):
             count = first["ng"] // per_unit
             pattern = abba(2 * count)
             slots = [(names[0] if letter == "A" else names[1], per_unit) for letter in pattern]
-            rows.append((kind, "/".join(names), row_units(kind, slots, devices, None, requests)))
+            rows.append((kind, "/".join(names), row_units(kind, slots, devices, requests)))
         elif style == "centroid":
             per_unit, count = units_of(first, 2)
             # two rows of count units, each row holding count/2 of each device
@@ -301,7 +301,7 @@ def plan_rows(devices):
             lower = ["B" if letter == "A" else "A" for letter in upper]
             for pattern in (lower, upper):
                 slots = [(names[0] if letter == "A" else names[1], per_unit) for letter in pattern]
-                rows.append((kind, "/".join(names), row_units(kind, slots, devices, None, requests)))
+                rows.append((kind, "/".join(names), row_units(kind, slots, devices, requests)))
         else:
             raise LayoutError(f"unknown row style {style}")
 
@@ -318,7 +318,7 @@ def unit_geometry(cell):
     x0, y0 = min(b[0] for b in activ), min(b[1] for b in activ)
     x1, y1 = max(b[2] for b in activ), max(b[3] for b in activ)
     strips = [b for b in boxes(cell, METAL[1]) if b[1] <= y0 + 1e-6 and b[3] >= y1 - 1e-6]
-    fingers = [b for b in boxes(cell, GATPOLY)]
+    fingers = boxes(cell, GATPOLY)
     if len(strips) != len(fingers) + 1:
         raise LayoutError(f"{cell.name}: {len(strips)} source/drain strips for {len(fingers)} fingers")
     return {"activ": (x0, y0, x1, y1), "strips": strips, "fingers": fingers}
@@ -422,7 +422,7 @@ def build(schematic, gds, devices_gds):
         requests.setdefault(cell, ("cmim", {"w": f"{device['w']:.3f}u", "l": f"{device['l']:.3f}u"}))
 
     # The tie lengths follow the rows, so rows are laid out twice: once to size the ties.
-    for attempt in range(2):
+    for _ in range(2):
         make_pcells(requests, devices_gds)
         library = {cell.name: cell for cell in gdstk.read_gds(str(devices_gds)).cells}
         top = gdstk.Cell("ota_core")
