@@ -171,7 +171,10 @@ Phase margin 58.8 deg instead of 61.8 deg (``ota_ac``, tt_27C_1v20, extracted)
    running to spines at the far end of the spine field. The tracks are now
    0.38 um wide at 0.62 um space, the spines 1 um apart, and the folding
    nodes, splitter sources, T5/T8 nodes and tail have the spines nearest the
-   rows. That gives 72 fF and 54 fF, and 60.3 deg with 106.1 MHz and
-   86.2 dB at typical. Over the four corners of ``signoff run
-   signoff/ota_core.toml`` the margin is 57.5 to 62.0 deg, lowest at
+   rows. That gave 72 fF and 54 fF and 60.3 deg. The two folding nodes still
+   shared 14 fF across their neighbouring spines, which counts twice for a
+   differential signal, so the p and n sides now have the tail spine between
+   them and the rail tracks between them in each row. The margin is then
+   60.6 deg with 105.7 MHz and 86.2 dB at typical, and 57.9 to 62.2 deg over
+   the four corners of ``signoff run signoff/ota_core.toml``, lowest at
    ff_m40C_1v32.

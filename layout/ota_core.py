@@ -51,8 +51,9 @@ TRACK = 0.38
 TRACK_PITCH = 1.0
 SPINE = 0.7
 SPINE_PITCH = 1.7
-# nets that set the phase margin get the spines nearest the rows
-SHORT_NETS = ["folding_p", "folding_n", "trim_p", "trim_n", "mid_p", "mid_n", "tail"]
+# Nets that set the phase margin get the spines nearest the rows. The two sides
+# sit apart with the tail between them, since a capacitance across a pair counts twice.
+SHORT_NETS = ["folding_p", "mid_p", "trim_p", "tail", "trim_n", "mid_n", "folding_n"]
 UNIT_GAP = 0.6
 CUT = 0.19
 CUT_SPACE = 0.22
@@ -342,6 +343,11 @@ def draw_row(draw, wiring, library, kind, units, x_start, y0, tie_cells, request
                 strip_nets.append(net)
         if nets["g"] not in gate_nets:
             gate_nets.append(nets["g"])
+
+    # p-side tracks, then the rail and shared nets, then the n side
+    side = {"p": 0, "n": 2}
+    strip_nets.sort(key=lambda net: side.get(net.rsplit("_", 1)[-1], 1) if "_" in net else 1)
+    gate_nets.sort(key=lambda net: side.get(net.rsplit("_", 1)[-1], 1) if "_" in net else 1)
 
     # source and drain channel
     channel_top = y0 + 0.4 + len(strip_nets) * TRACK_PITCH

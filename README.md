@@ -106,7 +106,7 @@ are not built yet.
 Since ota_core was drawn, `signoff/vetfold.toml` simulates its extracted
 netlist in every bench. The table above was made before that. On the extracted
 core, `signoff sim signoff/vetfold.toml ota_ac --corner tt_27C_1v20` gives
-86.2 dB, 106.1 MHz and 60.3 deg.
+86.2 dB, 105.7 MHz and 60.6 deg.
 
 ![Power-up, calibration and integration at typical](doc/top_tt.png)
 
@@ -140,8 +140,8 @@ fold_n stay separate pins, so that the ota level or a loop bench joins them.
 extraction with capacitance, and the phase margin with 2 pF on each output at
 the four corners), with a planted layout fault in
 `tests/faults/tin_gate_via.patch` that LVS must catch. A whole run of it took
-under half a minute and 40 CPU-seconds. On the extracted core the phase margin
-is 57.5 deg at ff_m40C_1v32 and 60.3 deg at tt_27C_1v20, against 55.
+17 seconds and 30 CPU-seconds. On the extracted core the phase margin is
+57.9 deg at ff_m40C_1v32 and 60.6 deg at tt_27C_1v20, against 55.
 
 `scripts/rule_check.py` is our own measure of two of the kit's rules from the
 SG13G2 Layout Rules (sections 7.2.2, 5.16, 5.17 and 5.25): every part of an N+
