@@ -140,14 +140,23 @@ fold_n stay separate pins, so that the ota level or a loop bench joins them.
 extraction with capacitance, and the phase margin with 2 pF on each output at
 the four corners), with a planted layout fault in
 `tests/faults/tin_gate_via.patch` that LVS must catch. A whole run of it took
-17 seconds and 30 CPU-seconds. On the extracted core the phase margin is
-57.9 deg at ff_m40C_1v32 and 60.6 deg at tt_27C_1v20, against 55.
+17 seconds and 30 CPU-seconds, and its ota_ac runs on the extracted core gave
+these figures (only the phase margin is a row of that configuration).
+
+| Corner | DC gain | Unity-gain frequency | Phase margin |
+|---|---|---|---|
+| tt_27C_1v20 | 86.2 dB | 105.7 MHz | 60.6 deg |
+| ss_85C_1v08 | 82.0 dB | 79.2 MHz | 62.2 deg |
+| ss_m40C_1v08 | 83.0 dB | 109.7 MHz | 60.7 deg |
+| ff_m40C_1v32 | 89.1 dB | 143.9 MHz | 57.9 deg |
 
 `scripts/rule_check.py` is our own measure of two of the kit's rules from the
 SG13G2 Layout Rules (sections 7.2.2, 5.16, 5.17 and 5.25): every part of an N+
 Activ outside NWell lies within 20 um of a contacted substrate tie (LU.b), and
 the space beside a wide line holds over its parallel run (M1.e, M1.f, Mn.e,
 Mn.f, TM2.bR). It exits non-zero on any violation or on a file it cannot read.
+`tests/test_rule_check.py` runs it on small layouts, just inside and just
+outside each limit, that `tests/cases/rule_layouts.py` writes at test time.
 
     make gds              # build/gds/ota_core.gds
     make rule-check       # our own LU.b and wide-metal spacing measure
