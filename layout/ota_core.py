@@ -40,7 +40,8 @@ FLOORPLAN = [
     ("centroid", "XT2ap", "XT2an"),
     ("pair", "XT7p", "XT7n"),
 ]
-CAPACITORS = ["XCcp", "XCcn"]
+# CA of each side in two MIMs, since one holds at most 8 pF
+CAPACITORS = ["XCcp", "XCcn", "XCcp2", "XCcn2"]
 
 MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 RAIL = {"nmos": "vss", "pmos": "vdd"}

@@ -24,9 +24,12 @@ XT5n mid_n vc trim_n vss sg13_lv_nmos w=40u l=0.35u ng=8
 XT7p int_p vb_load vdd vdd sg13_lv_pmos w=156u l=2u ng=12
 XT7n int_n vb_load vdd vdd sg13_lv_pmos w=156u l=2u ng=12
 
-* CA, 11.2 pF from VA to vdd in two MIMs (8 pF is the largest one), so wz = gmB/CA sits near 20 MHz
+* CA, 9.6 pF from VA to vdd in two MIMs (8 pF is the largest one), so wz = gmB/CA sits near 20 MHz
+* Larger CA lifts both phase margins. It costs settling at ss 85 C.
 XCcp int_p vdd cap_cmim w=73u l=73u
 XCcn int_n vdd cap_cmim w=73u l=73u
+XCcp2 int_p vdd cap_cmim w=33u l=33u
+XCcn2 int_n vdd cap_cmim w=33u l=33u
 
 * feedforward cascode T8
 * gm/ID 15, 0.175 mA, L 0.35
@@ -34,11 +37,11 @@ XT8p folding_p vb_ffcas mid_p vss sg13_lv_nmos w=40u l=0.35u ng=4
 XT8n folding_n vb_ffcas mid_n vss sg13_lv_nmos w=40u l=0.35u ng=4
 
 * folding sources, T2a driven by the other side's VA, T2b fixed
-* T2a gm/ID 11 to 14, 0.13 mA, so gmB near 1.6 mS
+* T2a gm/ID 12 to 15, 0.10 mA, so gmB near 1.3 mS
 * Wide for a low VSG, which lifts VA and gives T6 its drain room at ss 85 C.
 XT2ap folding_p fold_p vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
 XT2an folding_n fold_n vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
-* T2b gm/ID 9, 0.19 mA, L 1 for its drain resistance at 0.2 V
+* T2b gm/ID 9, 0.21 mA, L 1 for its drain resistance at 0.2 V
 XT2bp folding_p vb_fold vdd vdd sg13_lv_pmos w=176u l=1u ng=16
 XT2bn folding_n vb_fold vdd vdd sg13_lv_pmos w=176u l=1u ng=16
 
@@ -53,6 +56,4 @@ XT3n outp vb_casn sink_p vss sg13_lv_nmos w=100u l=2u ng=10
 * T1 gm/ID 12, 0.15 mA, L 2 for its drain resistance at 0.2 V
 XT1p sink_n vb_sink vss vss sg13_lv_nmos w=96u l=2u ng=8
 XT1n sink_p vb_sink vss vss sg13_lv_nmos w=96u l=2u ng=8
-XCcp2 int_p vdd cap_cmim w=33u l=33u
-XCcn2 int_n vdd cap_cmim w=33u l=33u
 .ends ota_core
