@@ -23,7 +23,8 @@ xdut vdd vss a b on on_b boot_switch
 
 .control
 set num_threads=1
-tran 0.05n 1100n
+save vdd a b ref xdut.gate xdut.top xdut.bot xdut.pgate
+tran 0.2n 1100n
 let drop = v(b) - v(a)
 let drop_load = v(ref) - v(b)
 * largest voltage across a gate oxide of the bootstrap

@@ -25,6 +25,7 @@ xdut vdd vss inp inn outp outn vcm_in cal_en int_reset cal_switch
 
 .control
 set num_threads=1
+save inp inn outp outn vcm_in ref_p ref_n ref_o
 tran 0.05n 200n
 let drop_p = v(inp) - v(vcm_in)
 let load_p = v(ref_p) - v(inp)

@@ -23,6 +23,7 @@ cq_b q_b 0 10f
 
 .control
 set num_threads=1
+save vdd clk q q_b
 tran 0.01n 300n
 meas tran supply avg v(vdd) from=10n to=40n
 let half = 0.5 * supply

@@ -21,7 +21,8 @@ cphi2_b phi2_b 0 100f
 
 .control
 set num_threads=1
-tran 0.02n 500n
+save vdd phi1 phi1_b phi1e phi1e_b phi2 phi2_b vsup#branch
+tran 0.05n 500n
 meas tran supply avg v(vdd) from=10n to=40n
 let low = 0.1 * supply
 let half = 0.5 * supply

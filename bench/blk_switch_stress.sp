@@ -32,7 +32,7 @@ set num_threads=1
 save vdd on on_b a b sa sb ref
 + xsw.gate xsw.top xsw.bot xsw.mid xsw.pgate
 + xref.gate xref.top xref.bot xref.mid xref.pgate
-tran 0.05n 1200n
+tran 0.2n 1200n
 set wr_singlescale
 set wr_vecnames
 wrdata stress.txt v(vdd) v(on) v(on_b) v(a) v(b) v(sa) v(sb) v(ref)

@@ -48,7 +48,7 @@ rinn vinn_src vinn 50
 .control
 set num_threads=1
 save outp outn phi1 phi2
-tran 0.2n 5.6u
+tran 1n 5.5u
 let vod = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

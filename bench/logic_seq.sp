@@ -38,8 +38,8 @@ cdone cal_done 0 5f
 
 .control
 set num_threads=1
-save vdd clk cal_en cal_done trim5 trim4 trim3 trim2 trim1 trim0 trim_half cmp_clk int_reset
-tran 0.5n 14u
+save vdd cal_en cal_done trim5 trim4 trim3 trim2 trim1 trim0 trim_half
+tran 2n 14u
 meas tran t_en when v(cal_en)={0.5*vdd} rise=1
 meas tran t_done when v(cal_done)={0.5*vdd} rise=1
 meas tran bit5 find v(trim5) at=13.5u
