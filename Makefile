@@ -10,7 +10,7 @@ RTL = rtl/vetfold_cal.sv
 COSIM_TOP = rtl/vetfold_cal_cosim.sv
 IVERILOG_FLAGS = -g2012 -Wall -Wno-timescale
 
-.PHONY: all rtl gds rule-check layout-picture test check top clean
+.PHONY: all rtl gds rule-check layout-picture test check top crossings clean
 
 all: rtl
 
@@ -47,6 +47,12 @@ top: rtl
 	signoff sim signoff/vetfold.toml top --corner tt_27C_1v20 --out build/top
 	SIGNOFF_DIR=$$(dirname $$(find build/top -name top.txt | head -n 1)) \
 		$(PYTHON) scripts/plot_top.py --output $(CURDIR)/doc/top_tt.png
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSING_JOBS ?= 2
+crossings: rtl gds
+	$(PYTHON) scripts/crossings.py run --out build/crossings --jobs $(CROSSING_JOBS)
+	$(PYTHON) scripts/crossings.py table --out build/crossings --output doc/crossings.rst
 
 # everything that CI runs: build, signoff of both configurations and the tests
 # Every step runs even when one before it fails, so that CI shows them all.
