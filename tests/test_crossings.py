@@ -45,6 +45,7 @@ def test_range_of_a_repeated_measure():
 def test_failed_run_is_a_failure():
     result = read("integrator_failed.log", "integrator")
     assert "Timestep too small" in result["failure"]
+    assert "see build" not in result["failure"]
     lines, misses = crossings.table_lines({("integrator", CORNER): result}, [CORNER], ["integrator"], SPEC)
     assert len(misses) == 1 and misses[0].startswith("integrator at ss_m40C_1v32 failed")
     assert any("failed: ngspice" in line for line in lines)
@@ -62,10 +63,11 @@ def test_misses_in_both_orders():
     results = {("ota_ac", CORNER): ota, ("blk_boot", CORNER): boot}
     for benches in (["ota_ac", "blk_boot"], ["blk_boot", "ota_ac"]):
         lines, misses = crossings.table_lines(results, [CORNER], benches, SPEC)
-        assert sorted(misses) == sorted([
-            "ota_ac at ss_m40C_1v32: dc_gain_stretch missed on the schematic (stretch), 87.4147 dB against at least 95",
+        # a stretch row gates nothing, so its miss is only in the table
+        assert misses == [
             "ota_ac at ss_m40C_1v32: phase_margin missed on the schematic, 52.5179 deg against at least 55",
-        ])
+        ]
+        assert any("missed on the schematic (stretch)" in line for line in lines)
         # the boot row holds at typical alone, so its verdict says so
         assert any("met on the schematic (held at tt_27C_1v20 only)" in line for line in lines)
         # both rows on the gain figure get a line each
@@ -90,3 +92,20 @@ def test_unreadable_row_fails():
     text = (CASES / "blk_boot_range.log").read_text().replace("(at most 200)", "at most 200")
     with pytest.raises(crossings.CrossingError, match="unreadable row"):
         crossings.read_log(text, "blk_boot", CORNER)
+
+
+def test_missed_row_is_no_failed_run():
+    result = read("ota_loop_missed.log", "ota_loop")
+    assert result["failure"] is None
+    spec = {"cross_loop_gain": {"figure": "ota_loop.loop_gain", "stretch": False, "corners": None}}
+    lines, misses = crossings.table_lines({("ota_loop", CORNER): result}, [CORNER], ["ota_loop"], spec)
+    assert misses == ["ota_loop at ss_m40C_1v32: cross_loop_gain missed on the schematic, "
+                      "0.810335 V/V against at most 0.8"]
+
+
+def test_figures_printed_before_a_failure_are_kept():
+    result = read("integrator_failed.log", "integrator")
+    result["partial"] = crossings.printed_figures((CASES / "startup_post.log").read_text())
+    assert result["partial"] == {"cm_final_mv": "-6.0228"}
+    lines, misses = crossings.table_lines({("integrator", CORNER): result}, [CORNER], ["integrator"], SPEC)
+    assert misses[0].endswith("(cm_final_mv -6.0228)")
