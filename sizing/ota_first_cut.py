@@ -11,7 +11,7 @@ import gmid  # noqa: E402
 # name, device, L (um), drain class, gm/ID, current (uA), width in spice/ota_core.spice (um)
 # The drain class picks the table's VDS: "low" is its 0.15 V curve, "mid" its vdd/2 curve.
 DEVICES = (
-    ("T0", "nmos", 1.0, "low", 16, 825, 560),
+    ("T0", "nmos", 2.0, "low", 16, 825, 1120),
     ("Tin", "nmos", 0.5, "low", 13, 412.5, 88),
     ("T6", "nmos", 1.0, "low", 15, 175, 112),
     ("T5", "nmos", 0.35, "low", 15, 175, 40),

@@ -2,10 +2,10 @@
 .subckt ota_core vdd vss inp inn outp outn int_p int_n fold_p fold_n vc trim_p trim_n vb_tail vb_split vb_ffcas vb_load vb_fold vb_casp vb_casn vb_sink
 
 * tail T0
-* 0.825 mA, L 1, mirrored at its own drain voltage in the bias
-* gm/ID 13 to 20 with 50 to 70 mV over its saturation voltage, so it stays saturated
-* while the summing nodes sit 60 to 80 mV below vcm_in in phi1
-XT0 tail vb_tail vss vss sg13_lv_nmos w=560u l=1u ng=80
+* 0.825 mA, mirrored at its own drain voltage in the bias
+* The summing nodes sit 60 to 80 mV below vcm_in in phi1 and the tail follows them.
+* L 2 keeps the tail current, and so VC and the output common mode, from following.
+XT0 tail vb_tail vss vss sg13_lv_nmos w=1120u l=2u ng=80
 
 * input pair Tin
 * gm/ID 12.5, 0.41 mA, so gm_in near 5.2 mS, L 0.5 for 44 um2 of gate
