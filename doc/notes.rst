@@ -63,8 +63,20 @@ Bootstrapped switch node at 4 to 5 V (``blk_boot``)
 Discharge cascode of the bootstrapped switch at 1.6 V drain-source
 (``blk_boot``)
    The cascode's source floated up while the gate was high. A PMOS now holds
-   it at vdd while the switch is on. It still sees about 1.6 V for a moment
-   at switch-off, which the drawn cell must review for hot carriers.
+   it at vdd while the switch is on.
+
+Discharge cascode at 1.81 V at switch-off (``blk_switch_stress``)
+   The kit rates the sg13_lv devices for 1.65 V between gate and source
+   (SG13G2 Process Specification, sections 2.1 and 2.2). At switch-off the
+   lower discharge device pulled the cascode's source down faster than the
+   gate fell, so the cascode saw 1.75 V drain-source at tt_27C_1v20 and
+   1.81 V at ff_m40C_1v32. The cascode is now 4 um and the lower device
+   0.6 um, so the source stays near vdd less a threshold until the gate has
+   fallen. The largest voltage is now 1.58 V, gate-source of the bootstrap
+   PMOS at ff_m40C_1v32, and the switch still opens within 0.4 ns. Gate to
+   body of the main switch reaches 2.3 V while its channel is on, which is
+   across the gate oxide to an inverted channel at the source's potential,
+   so the bench prints it beside the row and does not judge it.
 
 Comparator gave the same decision for both signs of 1 mV (``blk_comparator``)
    The NAND latch loaded the StrongARM nodes unequally. Two inv_1 buffers
@@ -134,18 +146,22 @@ Start-up read "does not settle" (``startup``)
    It now takes the common mode at the end of each phase, where the next
    stage samples it.
 
-Output common mode 12 mV below vcm_out in steady state (``startup``, open)
+Output common mode 12 mV below vcm_out in steady state (``startup``)
    The transfer switches leave their channel charge on the floating summing
    nodes when phi2 ends, so through phi1 the OTA's inputs sit about 60 mV
    below vcm_in (0.49 V against 0.55 V at tt_27C_1v20). The tail node
-   follows them down to 0.11 V, T0 loses current, and VC must fall 13 mV to
-   hold the outputs. The CMFB senses in phi1, so its level moves by the same
-   13 mV. From the two phases, VC moves 0.22 mV for each mV of input common
-   mode and sits within 1 mV of vc_ref at vcm_in. Half-size dummy switches
-   on the summing nodes and the bottom plates (not adopted) gave -9.4 mV,
-   and a bottom-plate switch of 3 um (not adopted) -9.2 mV. The plan is to
-   give T0 more drain room or width, so that the tail does not follow the
-   input common mode.
+   followed them down to 0.11 V and T0, at L 1 with little drain, lost
+   current. The splitter then carried less, so VC had to fall 13 mV to hold
+   the folding nodes, and the switched-capacitor CMFB holds the outputs at
+   vcm_out plus VC less vc_ref. Half-size dummy switches on the summing nodes
+   gave -9.4 mV and a bottom-plate switch of 3 um -9.2 mV, so the injection
+   was not the lever. Doubling T0 to 560 um and raising the tail by a
+   narrower triode device in its bias copy gave -5.2 mV at tt_27C_1v20 but
+   still missed the band at ff_m40C_1v32 (phase ends near -9.8 mV). T0 at
+   L 2 and 1120 um follows its drain about half as much, and the start-up row
+   is met at every corner. The bias copy of T0 keeps T0's finger width, since
+   the copy's current follows the finger width and not only the ratio of
+   widths.
 
 Drawn OTA core
 --------------

@@ -18,8 +18,8 @@ XPm pm_mid pref vdd vdd sg13_lv_pmos w=8u l=1u
 XPtail_top vb_tail pref ptail_mid vdd sg13_lv_pmos w=16u l=0.5u
 XPtail ptail_mid pref vdd vdd sg13_lv_pmos w=8u l=1u
 XNtail_cas vb_tail vcm_in tail_copy vss sg13_lv_nmos w=4.27u l=0.5u
-* fingers of T0's width, since the copy's current follows the finger width
-XNtail tail_copy vb_tail vss vss sg13_lv_nmos w=28u l=2u ng=2
+* one finger of T0, since the copy's current follows the finger width
+XNtail tail_copy vb_tail vss vss sg13_lv_nmos w=28u l=2u ng=1
 XCtail vb_tail vss cap_cmim w=10u l=10u
 
 * input common mode, a Tin copy over a triode device that sets the tail voltage

@@ -5,7 +5,7 @@
 * 0.825 mA, mirrored at its own drain voltage in the bias
 * The summing nodes sit 60 to 80 mV below vcm_in in phi1 and the tail follows them.
 * L 2 keeps the tail current, and so VC and the output common mode, from following.
-XT0 tail vb_tail vss vss sg13_lv_nmos w=1120u l=2u ng=80
+XT0 tail vb_tail vss vss sg13_lv_nmos w=1120u l=2u ng=40
 
 * input pair Tin
 * gm/ID 12.5, 0.41 mA, so gm_in near 5.2 mS, L 0.5 for 44 um2 of gate
