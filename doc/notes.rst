@@ -44,6 +44,25 @@ Integrator settling 67 to 72 ns (integrator check with ideal switches)
    the transfer phase. T3 went to 100 um, and the CMFB senses in phi1 and
    recharges in phi2.
 
+Margins of 2 dB and 4 deg before drawing (``ota_ac``, ``ota_cm``)
+   The first cut met its rows on the schematic with 82.0 dB of gain at
+   ss_85C_1v08, 59.0 deg of phase margin and 47.9 deg of common-mode phase
+   margin at ff_m40C_1v32, too little for the wiring that the layout adds.
+   T2a went from 60 to 80 um, which lowers its VSG and lifts VA, so T6 has
+   more drain and the gain at ss_85C_1v08 is 84.4 dB. CA went from 8 to
+   9.6 pF a side (a second MIM of 1.6 pF), which lifts both phase margins,
+   and T2b from 160 to 180 um, so T2a carries about 0.1 mA and the zero
+   gmB/CA sits lower. On the schematic the worst figures are now 83.8 dB at
+   ss_m40C_1v08, 61.1 deg and 49.4 deg at ff_m40C_1v32. The price is
+   settling, since the same zero sets the slow part of the step. We tried
+   five other points, each on the extracted core at ss_85C_1v08 with the
+   margins at ff_m40C_1v32: CA 8.8 pF settled in 54.6 ns but left 58.7 and
+   48.3 deg, T2b at 168 um 55.5 ns with 48.98 deg, T2a at 100 um 54.2 ns
+   with 57.5 and 46.5 deg, smaller CMFB capacitors 55.3 ns with 58.8 deg,
+   and 20% more current in the output branches 56.0 ns with 80.5 dB. No
+   point kept both phase margins 4 deg clear and the settling margin of the
+   first cut, so we kept the margins of the stability rows.
+
 Noise measure failed on the noise plot (``ota_noise``)
    ``meas`` on the noise plot found no point at 1 MHz. We run a three-point
    sweep around 1 MHz instead.

@@ -42,8 +42,9 @@ XT8n folding_n vb_ffcas mid_n vss sg13_lv_nmos w=40u l=0.35u ng=4
 XT2ap folding_p fold_p vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
 XT2an folding_n fold_n vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
 * T2b gm/ID 9, 0.21 mA, L 1 for its drain resistance at 0.2 V
-XT2bp folding_p vb_fold vdd vdd sg13_lv_pmos w=176u l=1u ng=16
-XT2bn folding_n vb_fold vdd vdd sg13_lv_pmos w=176u l=1u ng=16
+* It sets how little T2a carries, which trades settling against both phase margins.
+XT2bp folding_p vb_fold vdd vdd sg13_lv_pmos w=180u l=1u ng=16
+XT2bn folding_n vb_fold vdd vdd sg13_lv_pmos w=180u l=1u ng=16
 
 * output branches, the p side folding node drives outn
 * T4 gm/ID 12, 0.15 mA, L 0.5
