@@ -61,7 +61,14 @@ Margins of 2 dB and 4 deg before drawing (``ota_ac``, ``ota_cm``)
    with 57.5 and 46.5 deg, smaller CMFB capacitors 55.3 ns with 58.8 deg,
    and 20% more current in the output branches 56.0 ns with 80.5 dB. No
    point kept both phase margins 4 deg clear and the settling margin of the
-   first cut, so we kept the margins of the stability rows.
+   first cut, so we kept the margins of the stability rows. The waveforms
+   at ss_85C_1v08 show where the time goes. The 1 V step puts 0.44 V across
+   the summing nodes, the input pair slews, and VA integrates the splitter
+   current on CA to 0.24 V apart by 10 ns. T2a then keeps pushing after the
+   summing nodes cross, so the output overshoots by 19% and returns through
+   the slow zero. VA stays well inside its range, so a diode clamp between
+   the VA nodes (tried, 4 um) never conducts. A clamp near 0.1 V that
+   follows VA's common mode over the corners would be the next step.
 
 Noise measure failed on the noise plot (``ota_noise``)
    ``meas`` on the noise plot found no point at 1 MHz. We run a three-point
