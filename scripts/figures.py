@@ -81,6 +81,14 @@ def crossings(time, values, level, rising):
     return edges
 
 
+def row_before(time, moment, lead):
+    """Last row at least lead seconds before moment."""
+    row = int(np.searchsorted(time, moment - lead, side="right")) - 1
+    if row < 0:
+        raise FigureError(f"no row {lead * 1e9:g} ns before {moment:.6g} s")
+    return row
+
+
 def half_level(table, column):
     peak = table[column].max()
     if peak <= 0:
@@ -110,7 +118,7 @@ def top(args):
     if t_done <= t_en:
         raise FigureError("cal_done rises before cal_en")
 
-    # vod and vid are sampled on the row just before each falling edge
+    # vod is held on the row just before each phi2 falling edge
     transfers = crossings(time, table["phi2"], half_level(table, "phi2"), rising=False)
     samplings = crossings(time, table["phi1"], half_level(table, "phi1"), rising=False)
     ends = [t for _, t in transfers]
@@ -130,11 +138,13 @@ def top(args):
     if len(after) < OFFSET_CYCLES:
         raise FigureError(f"{len(after)} complete cycles after cal_done, {OFFSET_CYCLES} needed")
     # Cs equals Ci, so the ideal step is vid sampled at the end of phi1
+    # The switches kick vid in the last nanosecond before the edge, so it is
+    # read --lead-ns earlier.
     def sampled_input(cycle):
-        inside = [row for row, t in samplings if cycle["start"] < t < cycle["end"]]
+        inside = [t for _, t in samplings if cycle["start"] < t < cycle["end"]]
         if not inside:
             raise FigureError(f"no phi1 falling edge in the cycle ending at {cycle['end']:.6g} s")
-        return table["vid"][inside[-1] - 1]
+        return table["vid"][row_before(time, inside[-1], args.lead_ns * 1e-9)]
 
     raw_cycles = [cycle for cycle in cycles if cycle["end"] < t_en][-OFFSET_CYCLES:]
     for cycle in raw_cycles + after[:OFFSET_CYCLES]:
@@ -208,11 +218,12 @@ def startup(args):
     table = load(args.file, ["time", "vcm_err", "phi1", "phi2"])
     time, error = table["time"], table["vcm_err"]
 
-    # The common mode is taken where the next stage samples it, on the row
-    # before each falling edge of phi1 and phi2. Each transfer disturbs it
-    # on the way, in every cycle.
-    rows = sorted(row - 1 for column in ("phi1", "phi2")
-                  for row, t in crossings(time, table[column], half_level(table, column), rising=False)
+    # The common mode is taken where the next stage samples it, at the end of
+    # each phi1 and phi2. Each transfer disturbs it on the way, and the
+    # switches kick it in the last nanosecond, so it is read --lead-ns before
+    # each falling edge.
+    rows = sorted(row_before(time, t, args.lead_ns * 1e-9) for column in ("phi1", "phi2")
+                  for _, t in crossings(time, table[column], half_level(table, column), rising=False)
                   if t >= args.ramp_end)
     if len(rows) < MIN_ROWS:
         raise FigureError("too few phase ends after the end of the supply ramp")
@@ -261,6 +272,8 @@ def main(argv=None):
                             help="least time from cal_done to the first calibrated cycle, ns (default 100)")
     top_parser.add_argument("--full-scale", type=float, default=1.0,
                             help="differential full scale, V (default 1)")
+    top_parser.add_argument("--lead-ns", type=float, default=1.0,
+                            help="vid is read on the last row this long before each phi1 falling edge, ns (default 1)")
     top_parser.set_defaults(run=top)
 
     integrator_parser = commands.add_parser(
@@ -284,7 +297,7 @@ def main(argv=None):
 
     startup_parser = commands.add_parser(
         "startup", help="settling of the output common mode after the supply ramp",
-        description="vcm_err is taken on the row before each falling edge of phi1 and phi2. "
+        description="vcm_err is taken on the last row --lead-ns before each falling edge of phi1 and phi2. "
                     "settle_us runs from --ramp-end to the first such phase end from which "
                     "|vcm_err| stays within --band to the end of the record, which must go on "
                     "for --hold-us after that, or the script exits non-zero. cm_final_mv is the "
@@ -297,6 +310,8 @@ def main(argv=None):
                                 help="settling band, V (default 0.01)")
     startup_parser.add_argument("--hold-us", type=float, default=0.5,
                                 help="least settled time before the record ends, us (default 0.5)")
+    startup_parser.add_argument("--lead-ns", type=float, default=1.0,
+                                help="time before each falling edge at which vcm_err is read, ns (default 1)")
     startup_parser.set_defaults(run=startup)
 
     args = parser.parse_args(argv)

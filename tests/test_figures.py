@@ -111,6 +111,27 @@ def test_top_input_above_the_zero_level_fails(tmp_path):
     assert "not zero in the offset cycle" in result.stderr
 
 
+def test_top_kick_on_vid_just_before_phi1_ends_is_skipped(tmp_path):
+    # A row 0.5 ns before each phi1 falling edge carries a 10 mV kick on vid.
+    lines = (CASES / "top_a.txt").read_text().splitlines()
+    header = lines[0].split()
+    rows = [[float(field) for field in line.split()] for line in lines[1:]]
+    phi1, vid, time = header.index("phi1"), header.index("vid"), header.index("time")
+    out = [lines[0]]
+    for previous, row in zip([None] + rows[:-1], rows):
+        if previous and previous[phi1] > 0.6 >= row[phi1]:
+            edge = previous[time] + (previous[phi1] - 0.6) / (previous[phi1] - row[phi1]) * (row[time] - previous[time])
+            kicked = list(previous)
+            kicked[time], kicked[vid] = edge - 0.5e-9, previous[vid] + 10e-3
+            out.append(" ".join(f"{value:.9e}" for value in kicked))
+        out.append(" ".join(f"{value:.9e}" for value in row))
+    (tmp_path / "top.txt").write_text("\n".join(out) + "\n")
+    assert figures("top", folder=tmp_path) == figures("top", "--file", "top_a.txt")
+    result = run("top", "--lead-ns", "0.2", folder=tmp_path)
+    assert result.returncode != 0
+    assert "not zero in the offset cycle" in result.stderr
+
+
 def test_top_too_few_cycles_after_cal_done():
     result = run("top", "--file", "top_short.txt")
     assert result.returncode != 0
@@ -172,6 +193,35 @@ def test_startup_ramp_end_moves_the_origin():
 def test_startup_glitches_inside_a_phase_do_not_count():
     lines = (CASES / "startup_low.txt").read_text().splitlines()
     assert max(float(line.split()[1]) for line in lines[-40:]) > 0.04
+
+
+def startup_with_kicks(folder):
+    # 2 mV below vcm_out, with a 15 mV kick in the last 0.5 ns of every phase
+    rows = ["time vcm_err phi1 phi2"]
+    for step in range(60001):
+        time = step * 0.1e-9
+        phase = int(time / 100e-9)
+        inside = time - phase * 100e-9
+        phi1 = 1.2 if phase % 2 == 0 and inside < 98e-9 else 0.0
+        phi2 = 1.2 if phase % 2 == 1 and inside < 98e-9 else 0.0
+        error = -17e-3 if 97.5e-9 <= inside < 98e-9 else -2e-3
+        rows.append(f"{time:.6e} {error:.6e} {phi1} {phi2}")
+    (folder / "startup.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_startup_kick_before_the_phase_end_is_skipped(tmp_path):
+    startup_with_kicks(tmp_path)
+    values = figures("startup", folder=tmp_path)
+    assert values["settle_us"] == pytest.approx(0.0, abs=1e-9)
+    assert values["cm_final_mv"] == pytest.approx(-2.0, abs=1e-6)
+
+
+def test_startup_kick_read_without_lead_never_settles(tmp_path):
+    startup_with_kicks(tmp_path)
+    result = run("startup", "--lead-ns", "0.2", folder=tmp_path)
+    assert result.returncode != 0
+    assert "does not settle" in result.stderr
+    assert float(result.stdout.split("cm_final_mv =")[1].split()[0]) == pytest.approx(-17.0, abs=1e-6)
 
 
 def test_startup_never_settles():
