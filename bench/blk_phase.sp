@@ -1,6 +1,7 @@
 * blk_phase: gap, phi1e lead and high time of the phases
 
-vsup vdd 0 {vdd}
+* supply ramped from zero, since the phase latch has no operating point at ss -40 C 1.32 V
+vsup vdd 0 pwl(0 0 5n {vdd})
 vgnd vss 0 0
 
 * 5 MHz clock through a kit buffer
