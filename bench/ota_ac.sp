@@ -5,7 +5,7 @@
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 20u
 Xbias vdd 0 ibias vb_tail vb_split vb_ffcas vb_load vb_fold vb_casp vb_casn vb_sink vc_ref vcm_in vcm_out ib_dac bias
-Xota vdd 0 inp inn outp outn vc trim_p trim_n vb_tail vb_split vb_ffcas vb_load vb_fold vb_casp vb_casn vb_sink ota
+Xota vdd 0 inp inn outp outn vc trim_p trim_n 0 vb_tail vb_split vb_ffcas vb_load vb_fold vb_casp vb_casn vb_sink ota
 Xfix vdd 0 outp outn vc vc_ref vcm_out ib_dac trim_p trim_n ota_fixture
 
 * inputs at vcm_in through 1 kOhm

@@ -9,7 +9,7 @@ xbias vdd vss ibias vb_tail vb_split vb_ffcas vb_load vb_fold vb_casp vb_casn vb
 + vc_ref vcm_in vcm_out ib_dac bias
 
 * amplifier and its common-mode loop
-xota vdd vss inp inn outp outn vc trim_p trim_n
+xota vdd vss inp inn outp outn vc trim_p trim_n int_reset
 + vb_tail vb_split vb_ffcas vb_load vb_fold vb_casp vb_casn vb_sink ota
 xcmfb vdd vss outp outn vc vcm_out vc_ref phi1 phi1_b phi2 phi2_b cmfb
 
