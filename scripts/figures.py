@@ -154,9 +154,107 @@ def top(args):
     print_figures({
         "offset_raw_mv": abs(np.mean(raw)) * 1e3,
         "offset_mv": abs(np.mean(calibrated)) * 1e3,
+        "offset_raw_signed_mv": np.mean(raw) * 1e3,
+        "offset_signed_mv": np.mean(calibrated) * 1e3,
         "step_error_pct": max(abs(error) for error in errors) / args.full_scale * 100,
         "cycles_used": len(raw) + len(calibrated) + len(errors),
         "signal_cycles": len(errors),
+    })
+
+
+# the search's own view of the offset
+
+TRIM_BITS = ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
+
+# DAC unit current over gm_in at each corner, from blk_dac.dac_unit_ua and
+# ota_ac.gm_in_ms on the schematic
+UNIT_MV = {
+    "tt_27C_1v20": 1.8794 / 5.1769,
+    "ss_85C_1v08": 1.8669 / 4.2876,
+    "ss_m40C_1v08": 1.8594 / 5.8868,
+    "ff_m40C_1v32": 1.8925 / 6.3721,
+}
+
+
+def trim_units(table):
+    """DAC difference in units, 2 code - 63 - trim_half, on every row."""
+    level = half_level(table, "trim_half")
+    code = sum((table[bit] > level).astype(int) << (5 - index) for index, bit in enumerate(TRIM_BITS))
+    return 2 * code - 63 - (table["trim_half"] > level).astype(int)
+
+
+def settled_changes(time, units, hold):
+    """(time, units) of every change of units that then holds for at least hold seconds."""
+    rows = list(np.nonzero(np.diff(units))[0] + 1) + [len(units)]
+    changes = []
+    for row, next_row in zip(rows[:-1], rows[1:]):
+        end = time[next_row] if next_row < len(time) else time[-1]
+        if end - time[row] >= hold:
+            changes.append((time[row], int(units[row])))
+    return changes
+
+
+def search(args):
+    table = load(args.file, ["time", "vod", "cal_en", "cal_done", "phi2", *TRIM_BITS, "trim_half"])
+    time, vod = table["time"], table["vod"]
+    t_en = first_rise(table, "cal_en")
+    t_done = first_rise(table, "cal_done")
+    if t_done <= t_en:
+        raise FigureError("cal_done rises before cal_en")
+
+    unit_mv = args.unit_mv
+    if unit_mv is None:
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        if corner not in UNIT_MV:
+            raise FigureError(f"no DAC unit known for corner '{corner}', give --unit-mv")
+        unit_mv = UNIT_MV[corner]
+
+    # the clock is half the phase period
+    falls = [t for _, t in crossings(time, table["phi2"], half_level(table, "phi2"), rising=False)]
+    if len(falls) < 2:
+        raise FigureError("too few phi2 edges to find the clock")
+    clock = float(np.median(np.diff(falls))) / 2
+
+    # Every trial but the first opens with a new code, and the last change,
+    # to the final code with trim_half low, ends the last trial.
+    units = trim_units(table)
+    changes = [change for change in settled_changes(time, units, args.hold_ns * 1e-9)
+               if t_en < change[0] <= t_done]
+    if len(changes) < 3:
+        raise FigureError(f"{len(changes)} code changes during calibration, too few for a search")
+    length = float(np.median(np.diff([t for t, _ in changes])))
+    first = changes[0][0] - length
+    before = units[np.searchsorted(time, first + length / 2)]
+    starts = [(first, int(before))] + changes[:-1]
+    final_units = changes[-1][1]
+
+    # slope over the second half of each development, where the release has passed
+    develop = length - 2 * clock
+    slopes = []
+    for start, trial_units in starts:
+        strobe = start + length - clock
+        window = (time > strobe - develop / 2) & (time < strobe - 2e-9)
+        if np.count_nonzero(window) < 3:
+            raise FigureError(f"too few rows in the trial starting at {start:.6g} s")
+        if np.max(np.abs(vod[window])) > args.linear_v:
+            continue
+        slope = np.polyfit(time[window], vod[window], 1)[0]
+        slopes.append((trial_units, slope))
+
+    if len({trial_units for trial_units, _ in slopes}) < 2:
+        raise FigureError("fewer than two trials stay within --linear-v, so no slope per unit")
+    fit_units = np.array([trial_units for trial_units, _ in slopes], dtype=float)
+    fit_slopes = np.array([slope for _, slope in slopes])
+    per_unit, at_zero = np.polyfit(fit_units, fit_slopes, 1)
+    if per_unit >= 0:
+        raise FigureError("the trial slopes do not fall as the code rises")
+
+    # the offset that the search sees, in units, is where the slope crosses zero
+    balance = -at_zero / per_unit
+    print_figures({
+        "search_residual_mv": (balance - final_units) * unit_mv,
+        "search_raw_mv": balance * unit_mv,
+        "search_trials_used": len(slopes),
     })
 
 
@@ -246,6 +344,7 @@ def main(argv=None):
                     "taken on the row before each edge and step_k = vod_k - vod_(k-1). "
                     "offset_raw_mv is |mean step| of the last 8 cycles ending before cal_en "
                     "rises, offset_mv that of the first 8 cycles starting --release-ns after cal_done rises, "
+                    "and offset_raw_signed_mv and offset_signed_mv the same means with their signs, "
                     "and every one of those 16 cycles must have |vid| within --zero-level. "
                     "Each later cycle whose vid, taken on the row before the last phi1 falling "
                     "edge inside it, exceeds --zero-level is a signal cycle, and step_error_pct "
@@ -262,6 +361,30 @@ def main(argv=None):
     top_parser.add_argument("--full-scale", type=float, default=1.0,
                             help="differential full scale, V (default 1)")
     top_parser.set_defaults(run=top)
+
+    search_parser = commands.add_parser(
+        "search", help="offset that the calibration search itself sees (top, top_long)",
+        description="The trim code is read as DAC units u = 2 code - 63 - trim_half. Each change "
+                    "of u between cal_en and cal_done that holds for --hold-ns opens a trial, the "
+                    "first trial starts one trial length (the median spacing) before the first "
+                    "change, and the last change sets the final code. The clock is half the period "
+                    "of phi2. In each trial vod is fitted by a line over the second half of the "
+                    "development, from the strobe (one clock before the trial ends) back by half "
+                    "of the trial less two clocks. Trials whose |vod| there exceeds --linear-v are "
+                    "left out. A line through slope against u over the rest gives the balance u0 "
+                    "where the slope is zero. search_residual_mv is (u0 - u_final) times "
+                    "--unit-mv, search_raw_mv is u0 times --unit-mv, both positive where vod "
+                    "rises, as offset_signed_mv of top is. Fewer than two distinct u left, or a "
+                    "slope that rises with u, exits non-zero.")
+    search_parser.add_argument("--file", default="top.txt",
+                               help="wrdata file, relative to $SIGNOFF_DIR (default top.txt)")
+    search_parser.add_argument("--unit-mv", type=float, default=None,
+                               help="DAC unit referred to the input, mV (default from $SIGNOFF_CORNER)")
+    search_parser.add_argument("--hold-ns", type=float, default=20.0,
+                               help="least time a new code holds to count as a change, ns (default 20)")
+    search_parser.add_argument("--linear-v", type=float, default=0.5,
+                               help="largest |vod| in a fitted window, V (default 0.5)")
+    search_parser.set_defaults(run=search)
 
     integrator_parser = commands.add_parser(
         "integrator", help="settling time of the large integrator step",

@@ -42,6 +42,8 @@ def test_top_positive_raw_negative_calibrated():
     values = figures("top", "--file", "top_a.txt")
     assert values["offset_raw_mv"] == pytest.approx(2.5, abs=1e-3)
     assert values["offset_mv"] == pytest.approx(0.4, abs=1e-3)
+    assert values["offset_raw_signed_mv"] == pytest.approx(2.5, abs=1e-3)
+    assert values["offset_signed_mv"] == pytest.approx(-0.4, abs=1e-3)
     assert values["step_error_pct"] == pytest.approx(0.7, abs=1e-3)
     assert values["signal_cycles"] == 4
     assert values["cycles_used"] == 20
@@ -115,6 +117,55 @@ def test_top_too_few_cycles_after_cal_done():
     result = run("top", "--file", "top_short.txt")
     assert result.returncode != 0
     assert "after cal_done" in result.stderr
+
+
+# search
+
+def test_search_positive_balance_with_jumps():
+    # balance +4.3 units ends at code 34, u = 5 with trim_half low
+    values = figures("search", "--file", "search_positive.txt", "--unit-mv", "0.4")
+    assert values["search_residual_mv"] == pytest.approx((4.3 - 5) * 0.4, abs=1e-3)
+    assert values["search_raw_mv"] == pytest.approx(4.3 * 0.4, abs=1e-3)
+    assert values["search_trials_used"] == 4
+
+
+def test_search_negative_balance():
+    # balance -2.6 units ends at code 30, u = -3
+    values = figures("search", "--file", "search_negative.txt", "--unit-mv", "0.3")
+    assert values["search_residual_mv"] == pytest.approx((-2.6 + 3) * 0.3, abs=1e-3)
+    assert values["search_raw_mv"] == pytest.approx(-2.6 * 0.3, abs=1e-3)
+
+
+def test_search_unit_from_the_corner():
+    environment = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(CASES), "SIGNOFF_CORNER": "tt_27C_1v20"}
+    result = subprocess.run([sys.executable, str(SCRIPT), "search", "--file", "search_negative.txt"],
+                            capture_output=True, text=True, env=environment, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert "search_residual_mv = 0.1452" in result.stdout
+
+
+def test_search_unknown_corner_fails():
+    result = run("search", "--file", "search_negative.txt")
+    assert result.returncode != 0
+    assert "--unit-mv" in result.stderr
+
+
+def test_search_slopes_rising_with_the_code_fail():
+    result = run("search", "--file", "search_flipped.txt", "--unit-mv", "0.4")
+    assert result.returncode != 0
+    assert "do not fall" in result.stderr
+
+
+def test_search_every_trial_railed_fails():
+    result = run("search", "--file", "search_positive.txt", "--unit-mv", "0.4", "--linear-v", "0.01")
+    assert result.returncode != 0
+    assert "fewer than two" in result.stderr
+
+
+def test_search_without_trim_fails():
+    result = run("search", "--file", "top_a.txt", "--unit-mv", "0.4")
+    assert result.returncode != 0
+    assert "trim5" in result.stderr
 
 
 # integrator

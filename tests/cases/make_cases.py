@@ -113,6 +113,79 @@ def startup_rows(start, tau, bump=None, end=8e-6):
     return rows
 
 
+SEARCH_COLUMNS = ["time", "vod", "cal_en", "cal_done", "phi2",
+                  "trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "trim_half"]
+
+
+def search_rows(balance, per_unit, jump=0.0, rail=1.0, sign=1.0):
+    """A 6-bit search against a balance in DAC units, 100 ns clocks, on a 5 ns grid.
+
+    cal_en rises at 150 ns and the first trial (code 32) opens 8 clocks later.
+    Each trial is one reset clock, eight develop clocks and a strobe clock,
+    where vod runs at per_unit (V/s) for each unit of balance - u, clipped at
+    rail. After a trial that ends past rail/2 vod starts the next one with a
+    step of jump towards the old sign. The bits change 2 ns apart, so every
+    change passes through a wrong code for a moment. sign -1 flips vod.
+    """
+    clock = 100e-9
+    t_en = 150e-9
+    starts, codes = [], []
+    code, trial_bit = 32, 32
+    start = t_en + 8 * clock
+    while True:
+        starts.append(start)
+        codes.append(code)
+        keep = balance - (2 * code - 64) > 0
+        decided = code if keep else code & ~trial_bit
+        start += 10 * clock
+        if trial_bit == 1:
+            final = decided
+            break
+        trial_bit >>= 1
+        code = decided | trial_bit
+    t_final = start
+    t_done = t_final + clock
+    end = t_done + 4 * clock
+
+    # code and vod per row
+    rows = []
+    count = int(round(end / 5e-9))
+    for n in range(count + 1):
+        t = n * 5e-9
+        vod, trim, half = 0.0, 32, 1
+        for index, (begin, trial_code) in enumerate(zip(starts, codes)):
+            if begin <= t < begin + 10 * clock:
+                trim = trial_code
+                developed = t - begin - clock
+                if developed > 0:
+                    units = 2 * trial_code - 64
+                    vod = per_unit * (balance - units) * developed
+                    if index > 0:
+                        previous = 2 * codes[index - 1] - 64
+                        if abs(per_unit * (balance - previous) * 9 * clock) > rail / 2:
+                            vod += jump * math.copysign(1.0, balance - previous)
+                    vod = max(-rail, min(rail, vod))
+        if t >= t_final:
+            trim, half = final, 0
+        cal_en = VDD if t_en <= t < t_done else 0.0
+        cal_done = VDD if t >= t_done else 0.0
+        offset = (t % PERIOD) * 1e9
+        rows.append([t, sign * vod, cal_en, cal_done, phase(round(offset), 103, 196)]
+                    + [VDD * ((trim >> bit) & 1) for bit in range(5, -1, -1)] + [VDD * half])
+
+    # a wrong code for 2 ns at each change, from the bits that have moved first
+    changes = [begin for begin in starts[1:]] + [t_final]
+    glitches = []
+    for moment in changes:
+        before = next(row for row in reversed(rows) if row[0] < moment)
+        after = next(row for row in rows if row[0] >= moment)
+        mixed = list(after)
+        mixed[0] = moment - 2e-9
+        mixed[5:8] = before[5:8]
+        glitches.append(mixed)
+    return sorted(rows + glitches, key=lambda row: row[0])
+
+
 def main():
     # offset before trim +2.5 mV, after -0.4 mV, worst error -7 mV early
     write("top_a.txt", TOP_COLUMNS, top_rows(
@@ -136,6 +209,13 @@ def main():
     # too few cycles after cal_done
     rows = top_rows([0.01] * 12, 0.0, [])
     write("top_short.txt", TOP_COLUMNS, [row for row in rows if row[0] < 22 * PERIOD])
+
+    # search balance +4.3 units ends at code 34, -0.7 units left, jumps after railed trials
+    write("search_positive.txt", SEARCH_COLUMNS, search_rows(4.3, 90e3, jump=0.15))
+    # balance -2.6 units ends at code 30, +0.4 units left
+    write("search_negative.txt", SEARCH_COLUMNS, search_rows(-2.6, 60e3))
+    # vod with the wrong sign, so the slopes rise with the code
+    write("search_flipped.txt", SEARCH_COLUMNS, search_rows(-2.6, 60e3, sign=-1.0))
 
     integrator_columns = ["time", "vod", "phi1", "phi2"]
     write("integrator_rise.txt", integrator_columns, integrator_rows(5e-9, -0.5, 1.0))
