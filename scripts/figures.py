@@ -165,6 +165,7 @@ def top(args):
 # the search's own view of the offset
 
 TRIM_BITS = ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
+SEARCH_BITS = len(TRIM_BITS)
 
 # DAC unit current over gm_in at each corner, from blk_dac.dac_unit_ua and
 # ota_ac.gm_in_ms on the schematic
@@ -251,10 +252,25 @@ def search(args):
 
     # the offset that the search sees, in units, is where the slope crosses zero
     balance = -at_zero / per_unit
+
+    # A trial keeps its bit where the next code still holds it. It was right
+    # where it kept the bit below the balance or dropped it above.
+    if len(starts) != SEARCH_BITS:
+        raise FigureError(f"{len(starts)} trials found, not {SEARCH_BITS}")
+    codes = [(trial_units + 64) // 2 for _, trial_units in starts]
+    following = codes[1:] + [(final_units + 63) // 2]
+    wrong = 0
+    for index, (code, after) in enumerate(zip(codes, following)):
+        trial_bit = 1 << (SEARCH_BITS - 1 - index)
+        kept = bool(after & trial_bit)
+        if kept != (balance > 2 * code - 64):
+            wrong += 1
+
     print_figures({
         "search_residual_mv": (balance - final_units) * unit_mv,
         "search_raw_mv": balance * unit_mv,
         "search_trials_used": len(slopes),
+        "search_wrong_decisions": wrong,
     })
 
 
@@ -374,8 +390,11 @@ def main(argv=None):
                     "left out. A line through slope against u over the rest gives the balance u0 "
                     "where the slope is zero. search_residual_mv is (u0 - u_final) times "
                     "--unit-mv, search_raw_mv is u0 times --unit-mv, both positive where vod "
-                    "rises, as offset_signed_mv of top is. Fewer than two distinct u left, or a "
-                    "slope that rises with u, exits non-zero.")
+                    "rises, as offset_signed_mv of top is. A trial kept its bit if the next code "
+                    "(the final one for the last) still holds it, and search_wrong_decisions "
+                    "counts the trials that kept it with u above u0 or dropped it below. Fewer "
+                    "than two distinct u left, a slope that rises with u, or other than six "
+                    "trials exits non-zero.")
     search_parser.add_argument("--file", default="top.txt",
                                help="wrdata file, relative to $SIGNOFF_DIR (default top.txt)")
     search_parser.add_argument("--unit-mv", type=float, default=None,

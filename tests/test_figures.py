@@ -136,6 +136,37 @@ def test_search_negative_balance():
     assert values["search_raw_mv"] == pytest.approx(-2.6 * 0.3, abs=1e-3)
 
 
+def test_search_counts_no_wrong_decision_in_a_right_search():
+    for name, unit in (("search_positive.txt", "0.4"), ("search_negative.txt", "0.3")):
+        assert figures("search", "--file", name, "--unit-mv", unit)["search_wrong_decisions"] == 0
+
+
+def test_search_counts_wrong_decisions():
+    # trials 3 and 5 read wrong, so the search ends at code 37, u = 11
+    values = figures("search", "--file", "search_wrong.txt", "--unit-mv", "0.4")
+    assert values["search_wrong_decisions"] == 2
+    assert values["search_residual_mv"] == pytest.approx((4.3 - 11) * 0.4, abs=1e-3)
+    assert values["search_raw_mv"] == pytest.approx(4.3 * 0.4, abs=1e-3)
+
+
+def test_search_with_a_trial_missing_fails(tmp_path):
+    # the second trial keeps the first one's code 32, so only five trials are seen
+    lines = (CASES / "search_positive.txt").read_text().splitlines()
+    header = lines[0].split()
+    bits = [header.index(f"trim{bit}") for bit in range(5, -1, -1)]
+    rows = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        if 1.95e-6 <= float(fields[0]) < 2.95e-6:
+            for index, column in enumerate(bits):
+                fields[column] = "1.2" if index == 0 else "0"
+        rows.append(" ".join(fields))
+    (tmp_path / "search.txt").write_text("\n".join(rows) + "\n")
+    result = run("search", "--file", "search.txt", "--unit-mv", "0.4", folder=tmp_path)
+    assert result.returncode != 0
+    assert "5 trials found, not 6" in result.stderr
+
+
 def test_search_unit_from_the_corner():
     environment = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(CASES), "SIGNOFF_CORNER": "tt_27C_1v20"}
     result = subprocess.run([sys.executable, str(SCRIPT), "search", "--file", "search_negative.txt"],

@@ -117,7 +117,7 @@ SEARCH_COLUMNS = ["time", "vod", "cal_en", "cal_done", "phi2",
                   "trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "trim_half"]
 
 
-def search_rows(balance, per_unit, jump=0.0, rail=1.0, sign=1.0):
+def search_rows(balance, per_unit, jump=0.0, rail=1.0, sign=1.0, wrong=()):
     """A 6-bit search against a balance in DAC units, 100 ns clocks, on a 5 ns grid.
 
     cal_en rises at 150 ns and the first trial (code 32) opens 8 clocks later.
@@ -125,7 +125,8 @@ def search_rows(balance, per_unit, jump=0.0, rail=1.0, sign=1.0):
     where vod runs at per_unit (V/s) for each unit of balance - u, clipped at
     rail. After a trial that ends past rail/2 vod starts the next one with a
     step of jump towards the old sign. The bits change 2 ns apart, so every
-    change passes through a wrong code for a moment. sign -1 flips vod.
+    change passes through a wrong code for a moment. sign -1 flips vod. The
+    trials numbered in wrong (from 0) take the wrong decision.
     """
     clock = 100e-9
     t_en = 150e-9
@@ -135,7 +136,7 @@ def search_rows(balance, per_unit, jump=0.0, rail=1.0, sign=1.0):
     while True:
         starts.append(start)
         codes.append(code)
-        keep = balance - (2 * code - 64) > 0
+        keep = (balance - (2 * code - 64) > 0) != (len(starts) - 1 in wrong)
         decided = code if keep else code & ~trial_bit
         start += 10 * clock
         if trial_bit == 1:
@@ -214,6 +215,8 @@ def main():
     write("search_positive.txt", SEARCH_COLUMNS, search_rows(4.3, 90e3, jump=0.15))
     # balance -2.6 units ends at code 30, +0.4 units left
     write("search_negative.txt", SEARCH_COLUMNS, search_rows(-2.6, 60e3))
+    # balance +4.3 units with trials 3 and 5 read wrong, ends at code 37
+    write("search_wrong.txt", SEARCH_COLUMNS, search_rows(4.3, 90e3, wrong=(3, 5)))
     # vod with the wrong sign, so the slopes rise with the code
     write("search_flipped.txt", SEARCH_COLUMNS, search_rows(-2.6, 60e3, sign=-1.0))
 
