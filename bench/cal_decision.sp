@@ -3,13 +3,15 @@
 .include spice/vetfold.spice
 .include spice/integrator.spice
 
-* Trial timing of the logic, in 100 ns clocks. develop must equal DevelopClocks
-* of the logic. The first trial opens at 2.55 us, on a falling edge of clk_half
-* as in the search.
+* Trial timing of the logic, in 100 ns clocks. wait and develop must equal
+* WaitClocks and DevelopClocks of the logic. The first trial opens where the
+* search does, 8 clocks after cal_en, on a falling edge of clk_half. The
+* logic leaves reset at 1 us and sees its first clock edge at 1.05 us.
 .param tclk = 100n
-.param develop = 8
+.param wait = 46
+.param develop = 4
 .param trial = {develop + 2}
-.param start = 2.55u
+.param start = {1.05u + (wait + 7)*tclk}
 .param edge = 0.1n
 
 * supply, ramped
@@ -120,18 +122,24 @@ meas tran vod4 find vod at=$&vod_at
 meas tran q4 find v(cmp_q) at=$&q_at
 
 * Trials 1 and 4 must read low and trials 2 and 3 high. A level between
-* 10% and 90% of vdd is no decision.
+* 10% and 90% of vdd is no decision. Trials 1 and 3 count only where vod
+* has railed, beyond half of vdd.
 let high = 0.9*vdd_cs
 let low = 0.1*vdd_cs
+let rail = 0.5*vdd_cs
 let right = 0
 if q1 < low
-  let right = right + 1
+  if vod1 < -rail
+    let right = right + 1
+  end
 end
 if q2 > high
   let right = right + 1
 end
 if q3 > high
-  let right = right + 1
+  if vod3 > rail
+    let right = right + 1
+  end
 end
 if q4 < low
   let right = right + 1

@@ -10,9 +10,9 @@
 * -0.25, -0.25, +0.5 and +0.5 V. Each change falls mid-phase, 50 ns after a
 * clk_half edge.
 vid vid_src 0 pwl(
-+ 0 0 6.000u 0 6.001u 1 12.700u 1
-+ 12.701u 0 14.700u 0 14.701u -0.25 15.100u -0.25
-+ 15.101u 0.5 15.500u 0.5 15.501u 0)
++ 0 0 5.600u 0 5.601u 1 9.900u 1
++ 9.901u 0 11.900u 0 11.901u -0.25 12.300u -0.25
++ 12.301u 0.5 12.700u 0.5 12.701u 0)
 
 * supply for the control section
 .csparam vdd_half = {vdd/2}
@@ -21,7 +21,7 @@ vid vid_src 0 pwl(
 .control
 set num_threads=1
 save outp outn vinp vinn cal_en cal_done phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0 trim_half vsupply#branch
-tran 1n 15.8u
+tran 1n 13.0u
 let vod = v(outp) - v(outn)
 let vid = v(vinp) - v(vinn)
 
@@ -32,7 +32,7 @@ let cal_clocks = (t_done - t_en) / 100n
 echo "cal_clocks = $&cal_clocks"
 
 * supply power over calibration and integration
-meas tran i_supply avg vsupply#branch from=5.95u to=15.7u
+meas tran i_supply avg vsupply#branch from=5.55u to=12.9u
 let power_mw = -i_supply * vdd_cs * 1000
 echo "power_mw = $&power_mw"
 

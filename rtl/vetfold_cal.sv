@@ -1,5 +1,5 @@
 // Power-up offset calibration of the vetfold OTA. After reset the divider
-// starts at once and the logic waits 50 clocks with the trim at mid-scale, so
+// starts at once and the logic waits 46 clocks with the trim at mid-scale, so
 // bias and CMFB settle. A 6-bit successive-approximation search then runs with
 // trim_half high, each bit opening with one clock of integrator reset and
 // closing with a one-clock comparator strobe. Dropping trim_half after the
@@ -19,9 +19,11 @@ module vetfold_cal (
     output logic       cal_done
 );
 
-    localparam int WaitClocks    = 50;
+    // Start-up takes up to 2.26 us after the ramp (ss 85 C). The wait gives it
+    // 3 us, then 16 clocks for the raw offset's eight zero-input cycles.
+    localparam int WaitClocks    = 46;
     localparam int SettleClocks  = 8;
-    localparam int DevelopClocks = 8;
+    localparam int DevelopClocks = 4;
     localparam logic [5:0] MidCode = 6'b100000;
 
     typedef enum logic [2:0] {
@@ -82,7 +84,7 @@ module vetfold_cal (
                     end
                 end
 
-                // count 0 is the reset clock, 1 to 8 develop, 9 is the strobe
+                // count 0 is the reset clock, 1 to DevelopClocks develop, then the strobe
                 Searching: begin
                     if (count == 0) begin
                         int_reset <= 1'b0;

@@ -4,10 +4,10 @@
 module sequence_tb;
 
     localparam real ClockPeriod   = 100.0;
-    localparam int  WaitClocks    = 50;
+    localparam int  WaitClocks    = 46;
     localparam int  SettleClocks  = 8;
-    localparam int  DevelopClocks = 8;
-    localparam int  CalClocks     = 69;
+    localparam int  DevelopClocks = 4;
+    localparam int  CalClocks     = 45;
     localparam int  Bits          = 6;
     localparam int  TimeoutClocks = 200;
     localparam int  PrintLimit    = 20;
@@ -220,6 +220,7 @@ module sequence_tb;
             runs++;
         end
 
+        $display("cal_clocks = %0d", done_clock - en_clock);
         if (failures == 0)
             $display("PASS: %0d calibrations, residual within half a step", runs);
         else

@@ -19,3 +19,5 @@ def test_sequence(tmp_path):
     assert run.returncode == 0, run.stderr
     assert not failures, "\n".join(failures)
     assert any(line.startswith("PASS") for line in lines), run.stdout
+    # 8 settling clocks, six trials of reset, 4 develop clocks and strobe, one clearing clock
+    assert "cal_clocks = 45" in lines, run.stdout
