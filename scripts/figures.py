@@ -254,7 +254,9 @@ def search(args):
     balance = -at_zero / per_unit
 
     # A trial keeps its bit where the next code still holds it. It was right
-    # where it kept the bit below the balance or dropped it above.
+    # where it kept the bit below the balance or dropped it above. A trial
+    # within --band-units of the balance is not judged, since either answer
+    # leaves the result within half a step and the band.
     if len(starts) != SEARCH_BITS:
         raise FigureError(f"{len(starts)} trials found, not {SEARCH_BITS}")
     codes = [(trial_units + 64) // 2 for _, trial_units in starts]
@@ -263,7 +265,7 @@ def search(args):
     for index, (code, after) in enumerate(zip(codes, following)):
         trial_bit = 1 << (SEARCH_BITS - 1 - index)
         kept = bool(after & trial_bit)
-        if kept != (balance > 2 * code - 64):
+        if abs(balance - (2 * code - 64)) > args.band_units and kept != (balance > 2 * code - 64):
             wrong += 1
 
     print_figures({
@@ -392,7 +394,8 @@ def main(argv=None):
                     "--unit-mv, search_raw_mv is u0 times --unit-mv, both positive where vod "
                     "rises, as offset_signed_mv of top is. A trial kept its bit if the next code "
                     "(the final one for the last) still holds it, and search_wrong_decisions "
-                    "counts the trials that kept it with u above u0 or dropped it below. Fewer "
+                    "counts the trials more than --band-units from u0 that kept it with u above "
+                    "u0 or dropped it below. Fewer "
                     "than two distinct u left, a slope that rises with u, or other than six "
                     "trials exits non-zero.")
     search_parser.add_argument("--file", default="top.txt",
@@ -403,6 +406,8 @@ def main(argv=None):
                                help="least time a new code holds to count as a change, ns (default 20)")
     search_parser.add_argument("--linear-v", type=float, default=0.5,
                                help="largest |vod| in a fitted window, V (default 0.5)")
+    search_parser.add_argument("--band-units", type=float, default=0.1,
+                               help="trials this close to the balance are not judged, DAC units (default 0.1)")
     search_parser.set_defaults(run=search)
 
     integrator_parser = commands.add_parser(

@@ -149,6 +149,15 @@ def test_search_counts_wrong_decisions():
     assert values["search_raw_mv"] == pytest.approx(4.3 * 0.4, abs=1e-3)
 
 
+def test_search_leaves_a_trial_at_the_balance_unjudged():
+    # the first trial sits 0.05 units from the balance, so either answer is fair
+    values = figures("search", "--file", "search_tie.txt", "--unit-mv", "0.4")
+    assert values["search_wrong_decisions"] == 0
+    assert values["search_residual_mv"] == pytest.approx((0.05 + 1) * 0.4, abs=1e-3)
+    narrow = figures("search", "--file", "search_tie.txt", "--unit-mv", "0.4", "--band-units", "0.01")
+    assert narrow["search_wrong_decisions"] == 1
+
+
 def test_search_with_a_trial_missing_fails(tmp_path):
     # the second trial keeps the first one's code 32, so only five trials are seen
     lines = (CASES / "search_positive.txt").read_text().splitlines()

@@ -217,6 +217,8 @@ def main():
     write("search_negative.txt", SEARCH_COLUMNS, search_rows(-2.6, 60e3))
     # balance +4.3 units with trials 3 and 5 read wrong, ends at code 37
     write("search_wrong.txt", SEARCH_COLUMNS, search_rows(4.3, 90e3, wrong=(3, 5)))
+    # balance +0.05 units, the first trial at u = 0 reads wrong and the search ends at code 31
+    write("search_tie.txt", SEARCH_COLUMNS, search_rows(0.05, 90e3, wrong=(0,)))
     # vod with the wrong sign, so the slopes rise with the code
     write("search_flipped.txt", SEARCH_COLUMNS, search_rows(-2.6, 60e3, sign=-1.0))
 
