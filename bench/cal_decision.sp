@@ -8,7 +8,7 @@
 * search does, 8 clocks after cal_en, on a falling edge of clk_half. The
 * logic leaves reset at 1 us and sees its first clock edge at 1.05 us.
 .param tclk = 100n
-.param wait = 46
+.param wait = 50
 .param develop = 4
 .param trial = {develop + 2}
 .param start = {1.05u + (wait + 7)*tclk}

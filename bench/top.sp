@@ -10,9 +10,9 @@
 * -0.25, -0.25, +0.5 and +0.5 V. Each change falls mid-phase, 50 ns after a
 * clk_half edge.
 vid vid_src 0 pwl(
-+ 0 0 5.600u 0 5.601u 1 9.900u 1
-+ 9.901u 0 11.900u 0 11.901u -0.25 12.300u -0.25
-+ 12.301u 0.5 12.700u 0.5 12.701u 0)
++ 0 0 6.000u 0 6.001u 1 10.300u 1
++ 10.301u 0 12.300u 0 12.301u -0.25 12.700u -0.25
++ 12.701u 0.5 13.100u 0.5 13.101u 0)
 
 * supply for the control section
 .csparam vdd_half = {vdd/2}
@@ -25,7 +25,7 @@ set num_threads=1
 * and 7 stopped with a time step too small at ss_m40C_1v08.
 set xtrtol=3
 save outp outn vinp vinn cal_en cal_done phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0 trim_half vsupply#branch
-tran 1n 13.0u
+tran 1n 13.4u
 let vod = v(outp) - v(outn)
 let vid = v(vinp) - v(vinn)
 
@@ -36,7 +36,7 @@ let cal_clocks = (t_done - t_en) / 100n
 echo "cal_clocks = $&cal_clocks"
 
 * supply power over calibration and integration
-meas tran i_supply avg vsupply#branch from=5.55u to=12.9u
+meas tran i_supply avg vsupply#branch from=5.95u to=13.3u
 let power_mw = -i_supply * vdd_cs * 1000
 echo "power_mw = $&power_mw"
 

@@ -9,16 +9,16 @@
 * cycles, then one period of 0.175 V cos(2 pi (k + 0.5)/16), which integrates
 * to +-0.45 V.
 vid vid_src 0 pwl(
-+ 0 0 5.600u 0 5.601u 1 9.900u 1
-+ 9.901u 0 11.900u 0 11.901u 0.1716 12.100u 0.1716
-+ 12.101u 0.1455 12.300u 0.1455 12.301u 0.0972 12.500u 0.0972
-+ 12.501u 0.0341 12.700u 0.0341 12.701u -0.0341 12.900u -0.0341
-+ 12.901u -0.0972 13.100u -0.0972 13.101u -0.1455 13.300u -0.1455
-+ 13.301u -0.1716 13.500u -0.1716 13.501u -0.1716 13.700u -0.1716
-+ 13.701u -0.1455 13.900u -0.1455 13.901u -0.0972 14.100u -0.0972
-+ 14.101u -0.0341 14.300u -0.0341 14.301u 0.0341 14.500u 0.0341
-+ 14.501u 0.0972 14.700u 0.0972 14.701u 0.1455 14.900u 0.1455
-+ 14.901u 0.1716 15.100u 0.1716 15.101u 0)
++ 0 0 6.000u 0 6.001u 1 10.300u 1
++ 10.301u 0 12.300u 0 12.301u 0.1716 12.500u 0.1716
++ 12.501u 0.1455 12.700u 0.1455 12.701u 0.0972 12.900u 0.0972
++ 12.901u 0.0341 13.100u 0.0341 13.101u -0.0341 13.300u -0.0341
++ 13.301u -0.0972 13.500u -0.0972 13.501u -0.1455 13.700u -0.1455
++ 13.701u -0.1716 13.900u -0.1716 13.901u -0.1716 14.100u -0.1716
++ 14.101u -0.1455 14.300u -0.1455 14.301u -0.0972 14.500u -0.0972
++ 14.501u -0.0341 14.700u -0.0341 14.701u 0.0341 14.900u 0.0341
++ 14.901u 0.0972 15.100u 0.0972 15.101u 0.1455 15.300u 0.1455
++ 15.301u 0.1716 15.500u 0.1716 15.501u 0)
 
 * supply for the control section
 .csparam vdd_half = {vdd/2}
@@ -31,7 +31,7 @@ set num_threads=1
 * and 7 stopped with a time step too small at ss_m40C_1v08.
 set xtrtol=3
 save outp outn vinp vinn cal_en cal_done phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0 trim_half vsupply#branch
-tran 1n 15.3u
+tran 1n 15.7u
 let vod = v(outp) - v(outn)
 let vid = v(vinp) - v(vinn)
 
@@ -42,7 +42,7 @@ let cal_clocks = (t_done - t_en) / 100n
 echo "cal_clocks = $&cal_clocks"
 
 * supply power over calibration and integration
-meas tran i_supply avg vsupply#branch from=5.55u to=15.2u
+meas tran i_supply avg vsupply#branch from=5.95u to=15.6u
 let power_mw = -i_supply * vdd_cs * 1000
 echo "power_mw = $&power_mw"
 

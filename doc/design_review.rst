@@ -32,7 +32,7 @@ corner unless the row says otherwise.
        rail. A trial read from an unbalanced start takes the old sign.
      - high
      - Each bit opens with one clock of int_reset, so every decision starts
-       from balanced outputs. 10 clocks a bit, 69 in all.
+       from balanced outputs. 6 clocks a bit since R3, 45 in all.
      - ``tests/test_sequence.py`` (decision order in Icarus),
        ``logic_seq.cal_clocks``, ``top.cal_clocks``, ``top.offset_mv``
    * - DR3
@@ -124,3 +124,143 @@ corner unless the row says otherwise.
        defined as a magnitude too.
      - ``tests/test_figures.py`` with a negative known answer, and the
        model's row on the pending list until the model exists
+   * - R3
+     - In ``top`` at tt_27C_1v20, sample 4, the search dropped bit 1 at
+       trial 34, whose residual was +0.15 step. After a trial that railed
+       the outputs, vod jumped 100 to 340 mV toward the previous sign when
+       int_reset released, so a residual of up to one step against the
+       previous decision was read wrong. Sample 4 ended at 0.47 mV where
+       code 34 would leave 0.25 mV, and a second draw at ss_85C_1v08 left
+       0.81, 0.75 and 0.72 mV.
+     - high
+     - VA stayed apart on CA through the reset. A transmission gate shorts
+       the VA nodes while int_reset is high, the input short is 40 um
+       (0.9 kOhm at ss_m40C_1v08), and a trial develops for 4 clocks.
+     - ``cal_decision_after_rail`` at every corner (a railed trial, reset,
+       then half a step the other way, both orders),
+       ``top.search_wrong_decisions``, ``offset_calibrated`` over 5 samples
+       a corner
+   * - R4
+     - The output common mode settled 10 to 21 mV from vcm_out at three
+       corners, against the 10 mV band of ``startup``.
+     - medium
+     - T0 at L 2 um, so the tail no longer follows the summing nodes in
+       phi1. Read clear of the switches' kick, phi1 still ended 10.3 mV low
+       at ff_m40C_1v32, from kicks of vcm_in, which now has 8 pF.
+     - ``startup`` at every corner, ``tests/test_figures.py`` on the
+       reading before the edge
+   * - R5
+     - The discharge cascode of ``boot_switch`` saw about 1.6 V for a moment
+       at switch-off, and no row judged device voltages.
+     - high
+     - The rating is 1.65 V (SG13G2 Process Specification, sections 2.1 and
+       2.2). The cascode is 4 um and the lower device 0.6 um, so its source
+       stays up until the gate has fallen.
+     - ``switch_device_voltage`` (``blk_switch_stress.device_v_max``) at
+       every corner, the fault ``discharge_cascode_gate``
+   * - R6
+     - CI took 87 minutes and 578 CPU-minutes on 8 cores and ended FAIL,
+       since the integrator runs met their 10 minute bound. It could not
+       finish on 2 cores.
+     - high
+     - The DAC's unit sources are one device a bit, the integrator steps at
+       1 ns over 5.5 us, the top benches run at xtrtol 3 and save only what
+       a figure reads, and the search develops 4 clocks in place of 8.
+     - the README's CPU-minutes and 8-core time of the CI run, each bench's
+       ``minutes`` bound
+   * - R7
+     - The first cut met its rows with 2 dB and 3 to 4 deg to spare, too
+       little for the wiring that the drawing adds.
+     - medium
+     - T2a 80 um, T2b 180 um, CA 9.6 pF a side. Settling pays for it (see
+       the notes).
+     - ``ota_ac`` and ``ota_cm`` on the extracted core at every corner
+   * - R8
+     - The search's own residual differed from the offset measured in
+       operation by 0.2 to 0.5 mV in the samples.
+     - medium
+     - The trial slopes were read while VA still carried the previous trial
+       (R3). The search's residual is printed beside the signed offset.
+     - ``top.search_residual_mv`` beside ``top.offset_signed_mv`` at every
+       corner and sample
+
+Review of the shorter search
+----------------------------
+
+A reader who had no part in the change read the specification, the logic
+and the VA equaliser, and nothing else, and ran no simulation. Each finding
+below gives what we did with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - Id
+     - Finding
+     - Severity
+     - Our answer
+   * - S1
+     - The 80 clocks might count from reset, which 95 clocks would fail.
+     - high
+     - The locked row counts from cal_en to cal_done, 45 clocks.
+   * - S2
+     - The comparator's offset refers to the input through half the old
+       development gain.
+     - medium
+     - ``cal_decision`` gives half a step 90 mV at the strobe at
+       ss_m40C_1v08 (the least of the corners), about 285 times the input.
+       The 5 mV of offset sigma estimated for the comparator's input pair,
+       15 mV at 3 sigma, refers to about 0.05 mV.
+   * - S3
+     - A trial may weight the slow VA path less than DC does, so the search
+       nulls a trial offset rather than the DC one.
+     - medium
+     - ``top`` compares the search's residual with the offset in operation
+       in every sample (R8).
+   * - S4
+     - The equaliser's resistance at ss -40 C 1.08 V near 0.6 V is not
+       shown.
+     - medium
+     - ``cal_decision`` at ss_m40C_1v08 reads both orders right. No bench
+       prints the resistance itself.
+   * - S5
+     - The equaliser's release charge on VA may be trimmed in as offset.
+     - medium
+     - The same comparison as S3, with mismatch in every device.
+   * - S6
+     - Memory left outside VA after a railed trial.
+     - medium
+     - ``cal_decision`` in both orders at every corner. A sweep of the
+       offset in tenths of a step was not run.
+   * - S7
+     - The outputs may rail during the 8 settling clocks.
+     - low
+     - The first trial runs the same code and opens with its own reset.
+       Not changed.
+   * - S8
+     - The last code and the drop of trim_half land under int_reset.
+     - low
+     - As intended, the DAC settles under reset.
+   * - S9
+     - The sign of trim_half.
+     - none
+     - ``tests/test_sequence.py`` sweeps offsets across every step.
+   * - S10
+     - cmp_q is taken on the edge that drops cmp_clk.
+     - low
+     - The comparator's NAND latch holds q through precharge. The flow
+       that times the logic is not built yet and stands on the pending
+       list.
+   * - S11, S12, S15
+     - Reset mid-search, even trial length, inverter pin order.
+     - none
+     - Confirmed.
+   * - S13
+     - Noise over the shorter window.
+     - low
+     - About 17 uV rms, an estimate from the input noise row.
+   * - S14
+     - The equaliser's leakage in operation.
+     - low
+     - It sits in ``ota`` outside the drawn core, and every OTA row runs
+       with it.

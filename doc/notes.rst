@@ -120,6 +120,11 @@ Phase generator measures missed their edges (``blk_phase``)
    The measures used fixed levels of a 1.2 V supply. They now use the
    measured supply and windows around each edge.
 
+Phase generator had no operating point at ss -40 C 1.32 V (``blk_phase``, crossings)
+   Started at full supply, the latch of the generator found no operating
+   point at this crossing. The bench now ramps its supply over 5 ns, as the
+   chip's supply comes up, and the figures at tt_27C_1v20 are unchanged.
+
 Logic in co-simulation
 ----------------------
 
@@ -185,9 +190,53 @@ Output common mode 12 mV below vcm_out in steady state (``startup``)
    narrower triode device in its bias copy gave -5.2 mV at tt_27C_1v20 but
    still missed the band at ff_m40C_1v32 (phase ends near -9.8 mV). T0 at
    L 2 and 1120 um follows its drain about half as much, and the start-up row
-   is met at every corner. The bias copy of T0 keeps T0's finger width, since
+   was met at every corner as the extractor then read it (see the next notes). The bias copy of T0 keeps T0's finger width, since
    the copy's current follows the finger width and not only the ratio of
    widths.
+
+Start-up read at the switches' kick (``startup``, ``top``)
+   Both extractors took the row at each falling phase edge, where the
+   switches kick the common mode by several millivolts and vid by about
+   0.5 mV. That kick hid the miss at ff_m40C_1v32 below. They now read the
+   last row 1 ns before the edge, with tests on both sides of it.
+
+Output common mode 10.3 mV low at the end of phi1 (``startup``, ff_m40C_1v32)
+   Read clear of the kick, phi1 ended at -10.3 mV and phi2 at +5.5 mV. Each
+   phase edge pulled vcm_in down by 90 mV, since the bottom plates of Cs and
+   the summing-node switches' capacitors charge from it, and its 20 uA diode
+   behind 2 pF took most of the phase to bring it back. A larger capacitor
+   on vc_ref left the miss. vcm_in now has 8 pF (a 73 um MIM), which gave
+   -7.6 and +5.1 mV, settled in 1.35 us.
+
+Start-up of 2.95 us at ss_85C_1v08 against a wait of 3 us (``startup``)
+   A shorter wait of 46 clocks, tried to save simulated time, gave the
+   output common mode 3 us, and it reaches the band 2.95 us after the ramp
+   at ss_85C_1v08, where it settles 7.6 mV above vcm_out. We kept the wait
+   of 50 clocks, which gives 3.4 us.
+
+Wrong trial after a railed one (``top``, ``cal_decision``)
+   In the first search a trial that railed the outputs left the VA nodes
+   apart on CA for a few hundred nanoseconds. When int_reset released, T2a
+   turned that difference into a jump of vod of 100 to 340 mV toward the
+   previous trial's sign, and a residual of up to one step against it was
+   read wrong. Sample 4 at tt_27C_1v20 ended at code 33 with 0.47 mV. A
+   transmission gate now shorts the VA nodes while int_reset is high
+   (``spice/ota.spice``), and the develop time went from 8 to 4 clocks.
+
+Slow trials at ss_m40C_1v08 (``cal_decision``)
+   vcm_in sits near 0.63 V there, where the 10 um input short had 3.6 kOhm.
+   Through Ci this slowed each trial's development and let the reset's kick
+   hold the summing nodes apart for 50 ns, which charged VA again. The short
+   is 40 um now, 0.9 kOhm.
+
+cal_decision stopped with a time step too small (``cal_decision``)
+   On the circuit before the vcm_in capacitor the bench stopped with
+   "Timestep too small" at ss_85C_1v08 and ss_m40C_1v08, at nodes vdd or
+   ibias, at times that moved with every change we tried. A 1 ns edge, a
+   supply without its 0.1 Ohm, trap integration and a 1 GOhm shunt on every
+   node each moved the stop to another corner or time. On the final circuit
+   the bench runs at all four corners with the kit's gear method. We have
+   not found the cause, so a run that stops there fails CI and says so.
 
 Drawn OTA core
 --------------

@@ -1,5 +1,5 @@
 // Power-up offset calibration of the vetfold OTA. After reset the divider
-// starts at once and the logic waits 46 clocks with the trim at mid-scale, so
+// starts at once and the logic waits 50 clocks with the trim at mid-scale, so
 // bias and CMFB settle. A 6-bit successive-approximation search then runs with
 // trim_half high, each bit opening with one clock of integrator reset and
 // closing with a one-clock comparator strobe. Dropping trim_half after the
@@ -19,9 +19,9 @@ module vetfold_cal (
     output logic       cal_done
 );
 
-    // Start-up takes up to 2.26 us after the ramp (ss 85 C). The wait gives it
-    // 3 us, then 16 clocks for the raw offset's eight zero-input cycles.
-    localparam int WaitClocks    = 46;
+    // Start-up takes up to 2.95 us after the ramp (ss 85 C). The wait gives it
+    // 3.4 us, then 16 clocks for the raw offset's eight zero-input cycles.
+    localparam int WaitClocks    = 50;
     localparam int SettleClocks  = 8;
     localparam int DevelopClocks = 4;
     localparam logic [5:0] MidCode = 6'b100000;

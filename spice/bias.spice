@@ -29,8 +29,9 @@ XPcmin_top vcm_in pref pcmin_mid vdd sg13_lv_pmos w=16u l=0.5u
 XPcmin pcmin_mid pref vdd vdd sg13_lv_pmos w=8u l=1u
 XNcmin vcm_in vcm_in tail_rep vss sg13_lv_nmos w=4.27u l=0.5u
 XNcmin_low tail_rep vcm_in vss vss sg13_lv_nmos w=1.3u l=1u
-* 2 pF against the kicks of the sampling switches
-XCcmin vcm_in vss cap_cmim w=36.5u l=36.5u
+* 8 pF against the kicks of the sampling switches. With 2 pF each phase edge pulled
+* vcm_in down 90 mV and the output common mode ended phi1 10 mV low at ff -40 C.
+XCcmin vcm_in vss cap_cmim w=73u l=73u
 
 * splitter gate and CMFB reference
 * T6 and T5 copies share one source node over a triode device that sets the Tin drain.
