@@ -9,8 +9,6 @@ vid vid_src 0 0
 
 .control
 set num_threads=1
-* xtrtol 3 takes a sixth less time, with the same settling time at tt_27C_1v20
-set xtrtol=3
 save outp outn xdut.vcm_out phi1 phi2
 tran 1n 5.5u
 let vcm_err = (v(outp) + v(outn))/2 - v(xdut.vcm_out)

@@ -26,10 +26,8 @@ vid vid_src 0 pwl(
 
 .control
 set num_threads=1
-* ngspice cuts trtol from 7 to 1 once a circuit holds XSPICE devices, which here are only the logic
-* and its bridges. 3 takes a third off the run at tt with the same trim and offsets within 1 uV,
-* and 7 stopped with a time step too small at ss_m40C_1v08.
-set xtrtol=3
+* ngspice's own trtol of 1 for circuits with XSPICE devices. xtrtol 3 took a third off the run,
+* but stopped with a time step too small at ss_m40C_1v08 once the drawn core was in.
 save outp outn vinp vinn cal_en cal_done phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0 trim_half vsupply#branch
 tran 1n 15.7u
 let vod = v(outp) - v(outn)

@@ -164,8 +164,9 @@ corner unless the row says otherwise.
        finish on 2 cores.
      - high
      - The DAC's unit sources are one device a bit, the integrator steps at
-       1 ns over 5.5 us, the top benches run at xtrtol 3 and save only what
-       a figure reads, and the search develops 4 clocks in place of 8.
+       1 ns over 5.5 us, the top benches save only what a figure reads, and
+       the search develops 4 clocks in place of 8. The budget is still
+       missed (see the README).
      - the README's CPU-minutes and 8-core time of the CI run, each bench's
        ``minutes`` bound
    * - R7

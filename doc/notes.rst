@@ -194,6 +194,23 @@ Output common mode 12 mV below vcm_out in steady state (``startup``)
    the copy's current follows the finger width and not only the ratio of
    widths.
 
+Output common mode above the band at ff 85 C 1.08 V (``startup``, crossings)
+   At this crossing the output common mode ends near 10 mV above vcm_out
+   and ``ota_ac`` reads 15.4 mV, against 1.0 to 9.7 mV at the four corners.
+   Device currents of ``ota_ac`` with ``--schematic`` show the cause. The
+   tail's bias copy sits under a Tin copy whose drain is vb_tail, and at
+   85 C vb_tail (0.19 V) falls below the tail (0.23 V), so that copy works
+   in triode, the copy's drain sits 90 mV below the tail, and T0 carries
+   877 uA where its copy asks for 817 uA. T5 then carries 192 uA against a
+   vc_ref branch sized for 175 uA. A Tin copy with its own drain, shifted
+   up by a diode of 10 um on 3.4 uA, brought the copy's drain within 12 mV
+   of the tail at every corner and narrowed the spread of the common-mode
+   error from 14.4 mV to 9.2 mV. The self-cascoded PMOS that feeds it then
+   gave 8% less current at ss_m40C_1v08 than at ff 85 C, since its drain sat
+   at 0.68 V, and T0 fell to 751 to 808 uA, which costs settling at
+   ss_85C_1v08. Wider PMOS devices did not restore it. We left the bias as
+   it was, and the crossing stays on the pending list.
+
 Start-up read at the switches' kick (``startup``, ``top``)
    Both extractors took the row at each falling phase edge, where the
    switches kick the common mode by several millivolts and vid by about
@@ -237,6 +254,24 @@ cal_decision stopped with a time step too small (``cal_decision``)
    node each moved the stop to another corner or time. On the final circuit
    the bench runs at all four corners with the kit's gear method. We have
    not found the cause, so a run that stops there fails CI and says so.
+
+CI of 578 CPU-minutes, and still above its budget (``signoff run``)
+   The first cut's CI took 578 CPU-minutes. The DAC's unit sources are now
+   one device a bit, the integrator steps at 1 ns, the top benches run at
+   xtrtol 3 and save only what a figure reads, and the search develops 4
+   clocks. The drawn core then put 248 extracted devices, one a finger, in
+   every transient bench, against 24 in its schematic, and a top run at
+   tt_27C_1v20 took 12 CPU-minutes (run of ``signoff sim signoff/vetfold.toml
+   top --corner tt_27C_1v20 --samples 0``). Four more levers failed. Half the
+   fingers of each core device would take out 70 devices, but in this kit a
+   mirror's current follows its finger width, so T7 at 26 um fingers carried
+   118 uA in place of 184 uA and T0's copy lost its ratio. Trap integration
+   stopped with a time step too small in ``top`` at tt_27C_1v20. A largest
+   step of 5 ns took 12% off at tt_27C_1v20 with the same trim and offsets
+   within 0.5 uV, but stopped with a time step too small at ss_85C_1v08.
+   xtrtol 3, a third cheaper at tt_27C_1v20, stopped the same
+   way in ``top`` at ss_m40C_1v08 and in ``startup`` at ss -40 C 1.32 V, so
+   the top and start-up benches run at ngspice's own trtol again.
 
 Drawn OTA core
 --------------
