@@ -285,6 +285,12 @@ Pin shape beyond its metal (same run, DRC)
    A port whose spine carried a single track got a spine shorter than its
    0.6 um pin shape (Pin.f_M3). Every spine is now at least 1 um long.
 
+T0 row beyond the 20 um of LU.b (``scripts/rule_check.py``)
+   Once T0 became one row of 28 um fingers, the lower 11.6 um of its Activ
+   at the left end lay more than 20 um from its tie above the row, with no
+   other row beside it. A row whose Activ reaches more than 19 um below its
+   tie now gets a second tie under its tracks.
+
 ota_ac gave no figures on the extracted core (``ota_ac``, tt_27C_1v20, extracted)
    The deck printed the tail current, T2a's current and gm_in from device
    probes, and the extracted netlist numbers its devices afresh, so ngspice

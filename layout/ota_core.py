@@ -350,6 +350,13 @@ def draw_row(draw, wiring, library, kind, units, x_start, y0, tie_cells, request
     strip_nets.sort(key=lambda net: side.get(net.rsplit("_", 1)[-1], 1) if "_" in net else 1)
     gate_nets.sort(key=lambda net: side.get(net.rsplit("_", 1)[-1], 1) if "_" in net else 1)
 
+    # A row whose Activ reaches further than 19 um below its tie gets a second
+    # tie under its tracks, for LU.a and LU.b (20 um to a tie).
+    reach = height + 0.56 + 0.5 + len(gate_nets) * TRACK_PITCH + 0.5
+    if reach > 19.0:
+        tie_cells.append(row_tie(kind, x_start, y0 + 0.2, x_start + row_width(library, units), requests))
+        y0 += tie_cells[-1][3] + 0.8
+
     # source and drain channel
     channel_top = y0 + 0.4 + len(strip_nets) * TRACK_PITCH
     y_activ = channel_top + 0.6
@@ -402,7 +409,13 @@ def draw_row(draw, wiring, library, kind, units, x_start, y0, tie_cells, request
         wiring.track(net, left[net] - 0.3, y)
 
     # substrate or well tie along the row
-    tie_y = gate_top + 0.5
+    tie_cells.append(row_tie(kind, x_start, gate_top + 0.5, right, requests))
+    top = gate_top + 0.5 + tie_cells[-1][3] + 0.6
+    return top, right, marks
+
+
+def row_tie(kind, x_start, tie_y, right, requests):
+    """A substrate or well tie along the whole row, as (cell, x, y, span, net)."""
     tie_length = snap(right - x_start + 1.0, 0.01)
     if kind == "nmos":
         tie = pcell_name("ptap", tie_length, 0.78, 1)
@@ -412,9 +425,7 @@ def draw_row(draw, wiring, library, kind, units, x_start, y0, tie_cells, request
         tie = pcell_name("ntap", tie_length, 1.0, 1)
         requests.setdefault(tie, ("ntap1", {"w": f"{tie_length:.3f}u", "l": "1u"}))
         span = 1.0
-    tie_cells.append((tie, x_start - 0.5, tie_y, span, RAIL[kind]))
-    top = tie_y + span + 0.6
-    return top, right, marks
+    return (tie, x_start - 0.5, tie_y, span, RAIL[kind])
 
 
 def build(schematic, gds, devices_gds):
