@@ -137,9 +137,10 @@ corner unless the row says otherwise.
        the VA nodes while int_reset is high, the input short is 40 um
        (0.9 kOhm at ss_m40C_1v08), and a trial develops for 4 clocks.
      - ``cal_decision_after_rail`` at every corner (a railed trial, reset,
-       then half a step the other way, both orders),
-       ``top.search_wrong_decisions``, ``offset_calibrated`` over 5 samples
-       a corner
+       then half a step the other way, both orders), which gave no value at
+       ss_m40C_1v08 in the CI run and stands on the pending list,
+       ``top.search_wrong_decisions`` (0 in all 24 runs),
+       ``offset_calibrated`` over 5 samples a corner
    * - R4
      - The output common mode settled 10 to 21 mV from vcm_out at three
        corners, against the 10 mV band of ``startup``.
@@ -180,9 +181,15 @@ corner unless the row says otherwise.
      - The search's own residual differed from the offset measured in
        operation by 0.2 to 0.5 mV in the samples.
      - medium
-     - The trial slopes were read while VA still carried the previous trial
-       (R3). The search's residual is printed beside the signed offset.
-     - ``top.search_residual_mv`` beside ``top.offset_signed_mv`` at every
+     - Open. The search's own residual and raw offset, from its trial slopes,
+       are printed beside the signed offsets in operation. The gap shows
+       already between the raw offsets, before any trim, so it lies in the
+       two measuring conditions and not in the search's decisions. Which part
+       dominates (the transfer switches' charge, or the summing nodes' common
+       mode in phi1) is not found yet. The figures are in the README, and
+       the row stands on the pending list.
+     - ``top.search_residual_mv`` beside ``top.offset_signed_mv`` and
+       ``top.search_raw_mv`` beside ``top.offset_raw_signed_mv`` at every
        corner and sample
 
 Review of the shorter search

@@ -246,14 +246,24 @@ Slow trials at ss_m40C_1v08 (``cal_decision``)
    hold the summing nodes apart for 50 ns, which charged VA again. The short
    is 40 um now, 0.9 kOhm.
 
+Calibrated offset beyond one unit in five samples (``top``, CI run of commit 0a8330c)
+   Two samples at tt_27C_1v20 (0.52 and 0.55 mV) and three at ff_m40C_1v32
+   (up to 0.84 mV) end beyond one DAC unit plus the comparator's share,
+   though within the 1 mV row. The search decided every trial by its own
+   slopes, and its raw offset already differs from the raw offset in
+   operation by up to 0.80 mV, so the gap lies between the two measuring
+   conditions. We have not traced it yet.
+
 cal_decision stopped with a time step too small (``cal_decision``)
    On the circuit before the vcm_in capacitor the bench stopped with
    "Timestep too small" at ss_85C_1v08 and ss_m40C_1v08, at nodes vdd or
    ibias, at times that moved with every change we tried. A 1 ns edge, a
    supply without its 0.1 Ohm, trap integration and a 1 GOhm shunt on every
-   node each moved the stop to another corner or time. On the final circuit
-   the bench runs at all four corners with the kit's gear method. We have
-   not found the cause, so a run that stops there fails CI and says so.
+   node each moved the stop to another corner or time. With the vcm_in
+   capacitor the schematic runs went through at all four corners, but in the
+   CI run of commit 0a8330c, with the drawn core extracted, the bench stopped
+   again at ss_m40C_1v08, at 1.36 us and node vdd, before its first trial.
+   We have not found the cause, and the row stands on the pending list.
 
 CI of 578 CPU-minutes, and still above its budget (``signoff run``)
    The first cut's CI took 578 CPU-minutes. The DAC's unit sources are now

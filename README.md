@@ -37,9 +37,9 @@ under `spice/` holds its one block, built only of these and of our own blocks.
 | Block | File | Function |
 |---|---|---|
 | ota_core | `spice/ota_core.spice` | input pair, splitter, intermediate stage, folded cascode, CA |
-| ota | `spice/ota.spice` | ota_core with the cross wires and their loads |
+| ota | `spice/ota.spice` | ota_core with the cross wires, their loads, and the VA equaliser that int_reset closes |
 | cmfb | `spice/cmfb.spice` | switched-capacitor CMFB on the splitter gate |
-| bias | `spice/bias.spice` | cascode bias from 20 uA, vc_ref, vcm_in and vcm_out |
+| bias | `spice/bias.spice` | cascode bias from 20 uA, vc_ref, vcm_in (8 pF against the phase kicks) and vcm_out |
 | trim_dac | `spice/trim_dac.spice` | 6-bit binary PMOS trim with a half unit |
 | comparator | `spice/comparator.spice` | StrongARM with a NAND latch |
 | cal_switch | `spice/cal_switch.spice` | input short to vcm_in, output short for int_reset |
@@ -71,42 +71,127 @@ the kit's cells (`sizing/delay.py`), both made with ngspice at the four corners
 and committed under `sizing/tables/`. `sizing/ota_first_cut.py` prints the
 OTA's first-cut sizes from them.
 
-## Results at typical
+## Results
 
-Every figure below is from the schematic at tt_27C_1v20, with estimated wire
-loads, from the run `signoff sim signoff/vetfold.toml BENCH --corner
-tt_27C_1v20` of the bench in the last column. Where a row has mismatch
-samples, the first figure is the nominal run. No figure here comes from an
-extracted layout or from the model. The other corners and the rows not yet
-met are in `signoff/pending`.
+Every figure below comes from one `signoff run signoff/vetfold.toml`, in the
+CI run of commit 0a8330c in a fresh clone with an empty HOME (`.ci/run`,
+2026-12-25). Each bench there simulates the drawn ota_core as extracted with
+its capacitance, and every other block from its schematic with estimated wire
+loads. signoff labels these runs schematic, since not every block is
+extracted. The last column says extracted core for the benches that hold
+ota_core and schematic for the blocks' own benches. No figure here comes from
+the model. Where a row has mismatch samples, the cell gives the range over
+its five samples.
 
-| Row | Limit | Figure at tt_27C_1v20 | Bench |
-|---|---|---|---|
-| dc_gain | at least 80 dB | 86.2 dB | ota_ac |
-| dc_gain_stretch | at least 95 dB (stretch) | 86.2 dB, not met | ota_ac |
-| unity_gain_frequency | at least 50 MHz | 107.8 MHz | ota_ac |
-| phase_margin | at least 55 deg | 61.8 deg | ota_ac |
-| cross_loop_gain | at most 0.8 | 0.354 | ota_loop |
-| cm_phase_margin | at least 45 deg | 50.8 deg | ota_cm |
-| input_noise | at most 15 nV/rtHz | 6.19 nV/rtHz (estimate from .noise) | ota_noise |
-| settling | at most 60 ns | 50.2 ns | integrator |
-| offset_calibrated | at most 1 mV | 0.36 mV, 0.30 to 0.48 mV over 5 samples | top |
-| offset_raw | reported | 0.0007 mV, 0.03 to 1.55 mV over 5 samples | top |
-| calibration_clocks | at most 80 | 69 | top |
-| power | at most 3 mW | 1.63 mW | top |
-| function | at most 1% | 0.061% | top |
-| function_long | at most 1% | 0.049% | top_long |
-| startup | at most 5 us | not met, the output common mode settles 12 mV below vcm_out | startup |
+| Row | Limit | tt_27C_1v20 | ss_85C_1v08 | ss_m40C_1v08 | ff_m40C_1v32 | Unit | Netlist |
+|---|---|---|---|---|---|---|---|
+| dc_gain | at least 80 | 87.2 | 84.4 | 83.8 | 89.8 | dB | extracted core |
+| dc_gain_stretch | at least 95 (stretch) | 87.2 |  |  |  | dB | extracted core |
+| unity_gain_frequency | at least 50 | 109.0 | 82.5 | 114.5 | 146.0 | MHz | extracted core |
+| phase_margin | at least 55 | 62.8 | 64.5 | 63.2 | 60.2 | deg | extracted core |
+| cross_loop_gain | at most 0.8 | 0.399 | 0.609 | 0.258 | 0.29 | V/V | extracted core |
+| cm_phase_margin | at least 45 | 52.8 | 54.8 | 52.2 | 50.3 | deg | extracted core |
+| input_noise | at most 15 | 6.07 | 7.3 | 5.17 | 4.82 | nV/rtHz | extracted core |
+| settling | at most 60 | 46.3 | 58.1 | 48.1 | 35.5 | ns | extracted core |
+| offset_calibrated | at most 1 | 0.107 to 0.553 | 0.0306 to 0.281 | 0.0236 to 0.322 | 0.133 to 0.843 | mV | extracted core |
+| calibration_clocks | at most 80 | 45 | 45 | 45 | 45 | clocks | extracted core |
+| offset_raw | reported | 0.107 to 1.58 | 0.122 to 1.33 | 0.0807 to 1.16 | 0.0264 to 1.7 | mV | extracted core |
+| power | at most 3 | 1.65 |  |  |  | mW | extracted core |
+| function | at most 1 | 0.0769 | 0.0884 | 0.0755 | 0.0834 | % | extracted core |
+| function_long | at most 1 | 0.0506 |  |  |  | % | extracted core |
+| startup | at most 5 | 1.75 | 2.95 | 1.96 | 1.35 | us | extracted core |
+| boot_on_resistance | at most 200 | 74.1 | 114.6 | 118.0 | 54.7 | Ohm | schematic |
+| switch_device_voltage | at most 1.65 | 1.48 | 1.4 | 1.45 | 1.58 | V | schematic |
+| cal_input_resistance | at most 1000 | 140.8 | 172.2 | 192.1 | 113.2 | Ohm | schematic |
+| cal_reset_resistance | at most 2000 | 59.4 | 87.6 | 84.2 | 45.3 | Ohm | schematic |
+| phase_non_overlap | at least 0.5 | 2.46 | 4.49 | 4.71 | 1.45 | ns | schematic |
+| early_phase_lead | at least 0.3 | 2.22 | 3.96 | 4.12 | 1.27 | ns | schematic |
+| comparator_decides | at least 1 | 1 | 1 | 1 | 1 | 1 = both signs of 1 mV resolved | schematic |
+| comparator_delay | at most 10 | 0.524 | 0.993 | 1.77 | 0.318 | ns | schematic |
+| dac_dnl | at most 0.5 | 3.68e-05 | 9.33e-05 | 0.000393 | 1.58e-05 | LSB | schematic |
+| logic_calibration_clocks | exactly 45 | 45 | 45 | 45 | 45 | clocks | schematic |
+| offset_full_scale_calibration | at most 1 |  |  | 0.292 |  | mV | extracted core |
+| cal_decision_after_rail | at least 4 | 4 | 4 | no value | 4 | of 4 decisions | extracted core |
 
-The offset after calibration is the integrator's mean step per cycle with zero
-input, over eight cycles, as a magnitude. Noise is estimated from `.noise`,
-since ngspice has no periodic noise analysis. The model and the logic's flow
-are not built yet.
+cal_decision_after_rail met at three corners (4 of 4 decisions right, with
+214, 275 and 100 mV at the strobe at tt_27C_1v20, ss_85C_1v08 and
+ff_m40C_1v32) and gave no value at ss_m40C_1v08, where ngspice stopped with a
+time step too small before the first trial. It stands on the pending list.
+dc_gain_stretch is a stretch row and gates nothing. The offsets are the
+integrator's mean step per cycle with zero input, over eight cycles, as a
+magnitude. Noise is estimated from `.noise`, since ngspice has no periodic
+noise analysis and its devices are silent in transient. The rows of the model,
+the logic's bench, its reset test and its flow are not built yet and stand on
+the pending list.
 
-Since ota_core was drawn, `signoff/vetfold.toml` simulates its extracted
-netlist in every bench. The table above was made before that. On the extracted
-core, `signoff sim signoff/vetfold.toml ota_ac --corner tt_27C_1v20` gives
-86.2 dB, 105.7 MHz and 60.6 deg.
+The extracted core keeps the margins that we sized in before drawing, 3 dB
+over the gain limit and 4 deg over both phase margin limits: at least 83.8 dB
+(ss_m40C_1v08), 60.2 deg of phase margin and 50.3 deg of common-mode phase
+margin (ff_m40C_1v32). Settling pays for them, 58.1 ns at ss_85C_1v08 against
+60 ns, where the first cut's schematic gave 53.2 ns (the Design notes say
+what moved).
+
+### Calibration
+
+The search runs with trim_half high and drops it at the end, so it leaves at
+most half a step, one DAC unit, plus the comparator's share. A unit is the DAC
+unit current over gm_in, from `blk_dac` and `ota_ac` on the schematic: 0.36 mV
+at tt_27C_1v20, 0.44 mV at ss_85C_1v08, 0.32 mV at ss_m40C_1v08 and 0.30 mV at
+ff_m40C_1v32. `cal_decision` gives half a step 214, 275 and 100 mV at the
+strobe at tt_27C_1v20, ss_85C_1v08 and ff_m40C_1v32 (the run at ss_m40C_1v08
+stopped, see above), so the comparator's offset, estimated at 15 mV at 3 sigma
+for its input pair, refers to at most 0.05 mV at the input. Every calibrated
+offset should then lie within one unit plus 0.05 mV at its corner.
+
+Over the nominal run and its five samples, the calibrated offset lies
+within that bound at ss_85C_1v08 (at most 0.41 mV against 0.49 mV) and
+ss_m40C_1v08 (0.32 mV against 0.37 mV), but not in two samples at
+tt_27C_1v20 (0.52 and 0.55 mV against 0.41 mV) and three at ff_m40C_1v32
+(up to 0.84 mV against 0.35 mV). Every sample still meets the 1 mV row. No
+search made a decision against the balance of its own trial slopes
+(`search_wrong_decisions` is 0 in all 24 runs).
+
+The search's own residual (`search_residual_mv`, from the slopes of its
+trials) sits beside the signed offset in operation (`offset_signed_mv`).
+The two differ by up to 0.62 mV at tt_27C_1v20 and 0.78 mV at ff_m40C_1v32
+(0.38 and 0.35 mV at the slow corners). The same difference shows between the
+search's raw offset (`search_raw_mv`) and the raw offset in operation, before
+any trim (up to 0.59 mV at tt_27C_1v20 and 0.80 mV at ff_m40C_1v32), so it
+lies in the two measuring conditions, the inputs held at vcm_in with the
+transfer switches open against the integrator in operation, and not in the
+search's decisions. We have not yet found which part dominates, the transfer
+switches' charge or the summing nodes' common mode in phi1, and the gap stands
+on the pending list.
+
+### Start-up and the crossings
+
+The output common mode reaches 10 mV of vcm_out 1.35 to 2.95 us after the
+supply ramp, slowest at ss_85C_1v08, where it settles 7.5 mV above vcm_out.
+The logic waits 50 clocks, which leaves 3.4 us for it before the eight
+zero-input cycles of the raw offset.
+
+The blocks' shortest benches also ran once, nominal and on the schematic, at
+the crossings of the ranges that the locked corners leave out (`make
+crossings`, which writes the Crossings table in `doc/crossings.rst`). At ff
+85 C 1.08 V the output common mode does not settle within the 10 mV band and
+the cross loop gain is 0.854 against 0.8. Both stand on the pending list, and
+the Design notes give the cause found for the first, a tail bias copy in
+triode at 85 C.
+
+### CI cost
+
+The CI run above took 631 CPU-minutes (628.6 user and 1.9 system, from
+`/usr/bin/time -v`) and 88 minutes on 8 cores, against the 200 CPU-minutes and
+30 minutes that CI must fit. The three largest benches, by the run time of
+their single-threaded ngspice runs, were `top` (24 runs, 503 minutes, the
+longest 23 minutes), `startup` (4 runs, 35 minutes) and `integrator` (4 runs,
+31 minutes). Each top run simulates 13.4 us with 607 devices, 248 of them the
+extracted core's fingers. The budget is missed and stands on the pending list
+with the levers we tried. Each bench's `minutes` bound is at least three times
+its longest run in this CI run. The top bench at tt_27C_1v20 gave the same
+result at ngspice's own trtol as at xtrtol 3 (0.3547 against 0.3539 mV
+calibrated, step error 0.0769 against 0.0771%, 1.6467 against 1.6466 mW),
+and the start-up bench 1.7528 us either way.
 
 ![Power-up, calibration and integration at typical](doc/top_tt.png)
 
@@ -128,8 +213,8 @@ nearest the rows, because their wiring sets the phase margin.
 | Tinp/Tinn | two rows, ABBA over BAAB, units of two fingers |
 | T2ap/T2an, T2bp/T2bn | two rows each, balanced rows over their complements |
 | T1, T3, T4, T5, T6, T7, T8 pairs | one row each, interdigitated ABBA |
-| T0 | one row |
-| XCcp, XCcn | the kit's MIM, top plate on int_p and int_n |
+| T0 | one row of 28 um fingers, with a second substrate tie under it for LU.b |
+| XCcp, XCcp2, XCcn, XCcn2 | the kit's MIM, two a side (one holds at most 8 pF), top plates on int_p and int_n |
 
 Every port is labelled on its Metal3 spine, and int_p, int_n, fold_p and
 fold_n stay separate pins, so that the ota level or a loop bench joins them.
@@ -139,16 +224,10 @@ fold_n stay separate pins, so that the ota level or a loop bench joins them.
 `signoff/ota_core.toml` signs off the extracted core alone (DRC, LVS,
 extraction with capacitance, and the phase margin with 2 pF on each output at
 the four corners), with a planted layout fault in
-`tests/faults/tin_gate_via.patch` that LVS must catch. A whole run of it took
-17 seconds and 30 CPU-seconds, and its ota_ac runs on the extracted core gave
-these figures (only the phase margin is a row of that configuration).
-
-| Corner | DC gain | Unity-gain frequency | Phase margin |
-|---|---|---|---|
-| tt_27C_1v20 | 86.2 dB | 105.7 MHz | 60.6 deg |
-| ss_85C_1v08 | 82.0 dB | 79.2 MHz | 62.2 deg |
-| ss_m40C_1v08 | 83.0 dB | 109.7 MHz | 60.7 deg |
-| ff_m40C_1v32 | 89.1 dB | 143.9 MHz | 57.9 deg |
+`tests/faults/tin_gate_via.patch` that LVS must catch. In the CI run named
+under Results it ended SIGNOFF PASS, and its ota_ac runs on the extracted
+core gave the same figures as those of `signoff/vetfold.toml` (only the phase
+margin is a row of that configuration). The drawn core covers 73,480 um2.
 
 `scripts/rule_check.py` is our own measure of two of the kit's rules from the
 SG13G2 Layout Rules (sections 7.2.2, 5.16, 5.17 and 5.25): every part of an N+
@@ -185,10 +264,10 @@ the project's tests:
 `.ci/run` installs the packages and runs `make check`, then prints
 `signoff/pending`. The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict
-is SIGNOFF OPEN. A whole CI run in a fresh clone took 41 minutes on 8 cores,
-most of it the 24 runs of the top bench over corners and mismatch samples.
+is SIGNOFF OPEN. Its time and cost are under CI cost above.
 
 ## Documents
 
 - `doc/design_review.rst`, the review of the plan with a test or run for each finding
 - `doc/notes.rst`, the design failures met on the way, with cause and fix
+- `doc/crossings.rst`, the Crossings table, generated by `make crossings`
