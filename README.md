@@ -172,7 +172,8 @@ zero-input cycles of the raw offset.
 
 The blocks' shortest benches also ran once, nominal and on the schematic, at
 the crossings of the ranges that the locked corners leave out (`make
-crossings`, which writes the Crossings table in `doc/crossings.rst`). At ff
+crossings`, which writes the Crossings table in `doc/crossings.rst`, run on
+the circuit of commit 0a8330c). At ff
 85 C 1.08 V the output common mode does not settle within the 10 mV band and
 the cross loop gain is 0.854 against 0.8. Both stand on the pending list, and
 the Design notes give the cause found for the first, a tail bias copy in
