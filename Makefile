@@ -45,7 +45,8 @@ test: rtl
 # the whole circuit at typical, with a plot of the outputs and the trim code
 top: rtl
 	signoff sim signoff/vetfold.toml top --corner tt_27C_1v20 --out build/top
-	SIGNOFF_DIR=$$(dirname $$(find build/top -name top.txt | head -n 1)) \
+	# the nominal run, not one of the mismatch samples beside it
+	SIGNOFF_DIR=$(CURDIR)/build/top/spec/top/tt_27C_1v20 \
 		$(PYTHON) scripts/plot_top.py --output $(CURDIR)/doc/top_tt.png
 
 # each block's shortest bench at the crossings of the ranges, outside CI
