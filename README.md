@@ -195,7 +195,7 @@ calibrated, step error 0.0769 against 0.0771%, 1.6467 against 1.6466 mW),
 and the start-up bench 1.7528 us either way.
 
 The plot below is the nominal run at tt_27C_1v20 with the extracted core, from
-`make top` on commit 7f92647: the outputs, the input (full scale through the
+`make top` on the circuit of commit 0a8330c: the outputs, the input (full scale through the
 calibration, shaded), and the trim code of the search.
 
 ![Power-up, calibration and integration at tt_27C_1v20](doc/top_tt.png)
