@@ -56,6 +56,11 @@ SPINE_PITCH = 1.7
 # sit apart with the tail between them, since a capacitance across a pair counts twice.
 SHORT_NETS = ["folding_p", "mid_p", "trim_p", "tail", "trim_n", "mid_n", "folding_n"]
 UNIT_GAP = 0.6
+# gate bar above the Activ, and the gap from the gate channel to the tie
+GATE_BAR = 0.56
+TIE_GAP = 0.5
+# LU.a and LU.b allow 20 um from any Activ to a tie; we keep 1 um of it
+TIE_REACH = 19.0
 CUT = 0.19
 CUT_SPACE = 0.22
 STUB = 0.28
@@ -350,10 +355,9 @@ def draw_row(draw, wiring, library, kind, units, x_start, y0, tie_cells, request
     strip_nets.sort(key=lambda net: side.get(net.rsplit("_", 1)[-1], 1) if "_" in net else 1)
     gate_nets.sort(key=lambda net: side.get(net.rsplit("_", 1)[-1], 1) if "_" in net else 1)
 
-    # A row whose Activ reaches further than 19 um below its tie gets a second
-    # tie under its tracks, for LU.a and LU.b (20 um to a tie).
-    reach = height + 0.56 + 0.5 + len(gate_nets) * TRACK_PITCH + 0.5
-    if reach > 19.0:
+    # A row whose Activ reaches too far below its tie gets a second tie under
+    # its tracks, for LU.a and LU.b.
+    if needs_lower_tie(height, len(gate_nets)):
         tie_cells.append(row_tie(kind, x_start, y0 + 0.2, x_start + row_width(library, units), requests))
         y0 += tie_cells[-1][3] + 0.8
 
@@ -363,7 +367,7 @@ def draw_row(draw, wiring, library, kind, units, x_start, y0, tie_cells, request
     track_y = {net: channel_top - (index + 1) * TRACK_PITCH for index, net in enumerate(strip_nets)}
 
     # gate channel
-    bar_top = y_activ + height + 0.56
+    bar_top = y_activ + height + GATE_BAR
     gate_y = {net: bar_top + 0.5 + index * TRACK_PITCH for index, net in enumerate(gate_nets)}
     gate_top = bar_top + 0.5 + len(gate_nets) * TRACK_PITCH
 
@@ -409,9 +413,19 @@ def draw_row(draw, wiring, library, kind, units, x_start, y0, tie_cells, request
         wiring.track(net, left[net] - 0.3, y)
 
     # substrate or well tie along the row
-    tie_cells.append(row_tie(kind, x_start, gate_top + 0.5, right, requests))
-    top = gate_top + 0.5 + tie_cells[-1][3] + 0.6
+    tie_cells.append(row_tie(kind, x_start, gate_top + TIE_GAP, right, requests))
+    top = gate_top + TIE_GAP + tie_cells[-1][3] + 0.6
     return top, right, marks
+
+
+def tie_reach(height, gate_count):
+    """Distance from the bottom of a row's Activ to the tie above its gate channel, um."""
+    return height + GATE_BAR + 0.5 + gate_count * TRACK_PITCH + TIE_GAP
+
+
+def needs_lower_tie(height, gate_count):
+    """True where the row's Activ would lie beyond TIE_REACH of its upper tie."""
+    return tie_reach(height, gate_count) > TIE_REACH
 
 
 def row_tie(kind, x_start, tie_y, right, requests):

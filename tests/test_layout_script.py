@@ -63,3 +63,14 @@ def test_centroid_rows_balance():
     for count in (2, 4, 6, 8, 10):
         upper = layout.abba(count)
         assert upper.count("A") == upper.count("B") == count // 2
+
+
+def test_tie_reach():
+    # 28 um fingers of T0 with one gate net: 28 + 0.56 + 0.5 + 1 + 0.5 = 30.56 um
+    assert layout.tie_reach(28.0, 1) == pytest.approx(30.56)
+    assert layout.needs_lower_tie(28.0, 1)
+    # 12 um fingers with two gate nets reach 15.56 um, within the 19 um kept
+    assert not layout.needs_lower_tie(12.0, 2)
+    # just inside and just outside the 19 um
+    assert not layout.needs_lower_tie(19.0 - 2.56 - 0.01, 1)
+    assert layout.needs_lower_tie(19.0 - 2.56 + 0.01, 1)
