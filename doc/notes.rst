@@ -1,10 +1,16 @@
 Design notes
 ============
 
-Each note is a design failure met while building the first cut: what
-failed, why, and what we changed. Figures are from the schematic at
-tt_27C_1v20 unless a corner is named, run with ``signoff sim`` on the bench
-that the note names.
+Each note is a design failure met while building the first cut and
+closing its corners: what failed, why, and what we changed. Figures are from
+runs of ``signoff sim`` on the bench that the note names, at tt_27C_1v20
+unless a corner is named. Before ota_core was drawn those runs were all
+schematic. Once ``signoff/vetfold.toml`` gave ota_core its layout, ``signoff
+sim`` put the extracted core into every bench that holds it (its run folders
+hold the 248 extracted devices), so the notes from "Output common mode above
+the band at ff 85 C 1.08 V" on, and those under Drawn OTA core, are on the
+extracted core with every other block schematic, except where a note says
+``--schematic`` or names a CI run. The crossings ran the same way.
 
 OTA core, bias and CMFB
 -----------------------
