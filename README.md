@@ -170,10 +170,11 @@ supply ramp, slowest at ss_85C_1v08, where it settles 7.5 mV above vcm_out.
 The logic waits 50 clocks, which leaves 3.4 us for it before the eight
 zero-input cycles of the raw offset.
 
-The blocks' shortest benches also ran once, nominal and on the schematic, at
+The blocks' shortest benches also ran once, nominal, at
 the crossings of the ranges that the locked corners leave out (`make
 crossings`, which writes the Crossings table in `doc/crossings.rst`, run on
-the circuit of commit 0a8330c). At ff
+the circuit of commit 0a8330c, with ota_core extracted in the benches that
+hold it, though the table says schematic as `signoff sim` labels it). At ff
 85 C 1.08 V the output common mode does not settle within the 10 mV band and
 the cross loop gain is 0.854 against 0.8. Both stand on the pending list, and
 the Design notes give the cause found for the first, a tail bias copy in
