@@ -10,7 +10,7 @@ RTL = rtl/vetfold_cal.sv
 COSIM_TOP = rtl/vetfold_cal_cosim.sv
 IVERILOG_FLAGS = -g2012 -Wall -Wno-timescale
 
-.PHONY: all rtl gds rule-check layout-picture test check top crossings clean
+.PHONY: all rtl gds extracted rule-check layout-picture test check top crossings clean
 
 all: rtl
 
@@ -29,6 +29,13 @@ build/rtl/vetfold_cal.vvp: $(COSIM_TOP) $(RTL)
 gds:
 	$(LAYOUT_PYTHON) layout/ota_core.py
 
+# The core as Magic extracts it, one device a finger, which signoff/ota_core.toml
+# judges, and the same netlist with its fingers merged into the schematic's
+# devices, which the benches of the whole circuit simulate.
+extracted: gds
+	signoff extract signoff/ota_core.toml ota_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/ota_core.spice build/extracted/ota_core_merged.spice
+
 # our own LU.b and wide-metal spacing measure on the drawn core
 rule-check: gds
 	$(PYTHON) scripts/rule_check.py build/gds/ota_core.gds
@@ -43,7 +50,7 @@ test: rtl
 	$(PYTHON) -m pytest -q tests/
 
 # the whole circuit at typical, with a plot of the outputs and the trim code
-top: rtl
+top: rtl extracted
 	signoff sim signoff/vetfold.toml top --corner tt_27C_1v20 --out build/top
 	# the nominal run, not one of the mismatch samples beside it
 	SIGNOFF_DIR=$(CURDIR)/build/top/spec/top/tt_27C_1v20 \
@@ -51,13 +58,13 @@ top: rtl
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSING_JOBS ?= 2
-crossings: rtl gds
+crossings: rtl extracted
 	$(PYTHON) scripts/crossings.py run --out build/crossings --jobs $(CROSSING_JOBS)
 	$(PYTHON) scripts/crossings.py table --out build/crossings --output doc/crossings.rst
 
 # everything that CI runs: build, signoff of both configurations and the tests
 # Every step runs even when one before it fails, so that CI shows them all.
-check: rtl gds
+check: rtl extracted
 	status=0; \
 	$(PYTHON) scripts/rule_check.py build/gds/ota_core.gds || status=1; \
 	signoff run signoff/ota_core.toml || status=1; \
@@ -66,4 +73,4 @@ check: rtl gds
 	exit $$status
 
 clean:
-	rm -rf build/rtl build/gds
+	rm -rf build/rtl build/gds build/extracted
