@@ -289,6 +289,30 @@ CI of 578 CPU-minutes, and still above its budget (``signoff run``)
    way in ``top`` at ss_m40C_1v08 and in ``startup`` at ss -40 C 1.32 V, so
    the top and start-up benches run at ngspice's own trtol again.
 
+Top runs at 14 CPU-minutes with the drawn core (``top``, tt_27C_1v20)
+   With the drawn core extracted, a top run took 823 CPU-seconds at
+   tt_27C_1v20 (run of ``signoff sim signoff/vetfold.toml top --corner
+   tt_27C_1v20 --samples 0`` on commit 52d6e24). ngspice's own count for
+   that run: 55,580 time points (42,168 accepted), 190,483 Newton
+   iterations, and 90% of the time in loading the devices, about 430 PSP
+   transistors outside the core and 248 in it, one a finger, 28 of them
+   dummies with all four terminals on one net. The matrix took 6%. So the
+   cost is the number of devices evaluated, not the solver or the step.
+   ``make extracted`` now merges Magic's fingers back into the schematic's
+   21 devices (``scripts/merge_fingers.py``, with the summed width and
+   junction areas and every capacitor kept), and vetfold.toml simulates that
+   netlist. The run then took 513 CPU-seconds with the same trim code, 0.355
+   against 0.355 mV calibrated offset (0.4 uV apart), 1.6467 mW either way and
+   a step error of 0.0754 against 0.0769%. ``signoff/ota_core.toml`` still
+   judges the core on Magic's own netlist, finger by finger.
+   Three more levers failed in the same runs. KLU in place of Sparse 1.3 took
+   547 CPU-seconds. xtrtol 7, with gmin 1e-10, stopped with a time step too
+   small at tt_27C_1v20 (3.156 us) and ss_m40C_1v08 (1.161 us). xtrtol 3
+   stopped at ss_m40C_1v08 (4.455 us, a phase generator delay node crossing
+   its inverter's threshold), went through with gmin 1e-10, but saved
+   nothing there (554 against 556 CPU-seconds). The top benches keep
+   ngspice's own trtol and gmin.
+
 Drawn OTA core
 --------------
 
