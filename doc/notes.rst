@@ -215,7 +215,42 @@ Output common mode above the band at ff 85 C 1.08 V (``startup``, crossings)
    gave 8% less current at ss_m40C_1v08 than at ff 85 C, since its drain sat
    at 0.68 V, and T0 fell to 751 to 808 uA, which costs settling at
    ss_85C_1v08. Wider PMOS devices did not restore it. We left the bias as
-   it was, and the crossing stays on the pending list.
+   it was then. The next note has the fix.
+
+Cross loop gain 0.854 and start-up 12.5 mV off at ff 85 C 1.08 V (``ota_loop``, ``startup``, crossings)
+   Both misses came from T0. Its bias copy sat under a Tin copy drained at
+   vb_tail, which at this crossing (0.187 V) lies below the tail (0.226 V).
+   That Tin copy had 51 mV of drain, its source sat 90 mV below the tail,
+   and T0 carried 877 uA against 817 uA in its copy. T6 carries what T7
+   gives, so the excess went to T5 and T8 (192 uA) and to T2a (130 uA). T2a's
+   gm rose to 1.39 mS, T8 kept 26 mV above its saturation voltage and T5
+   39 mV, which lowers rout, and VC sat 15 mV above vc_ref, so the outputs
+   sat 15.5 mV above vcm_out. These are operating points of copies of the
+   ``ota_loop`` deck at ff_85C_1v08. The Tin copy now drains into its own
+   node tail_d, 0.22 to 0.28 V above vb_tail across 100 kOhm of rppd, whose
+   2.5 uA a sink on vb_sink takes. The PMOS pair that feeds it went from 16
+   and 8 um to 20.9 and 10.45 um, since in this kit PMOS current grows more
+   slowly than width. At the crossing T0 now carries 842 uA and the copy's
+   source sits 17 mV below the tail. The figures are runs of ``signoff sim``
+   with ``--samples 0`` on the bench named, on the circuit of commit c68aa14
+   with this change, with the extracted core and every other block
+   schematic. T0 is from ``op`` in copies of the ``ota_loop`` deck.
+
+   ============  =======  =========  =========  ========  =======  ===========
+   Corner        T0 (uA)  Loop gain  Start-up   DC gain   PM       CM PM (deg)
+                                     cm (mV)    (dB)      (deg)
+   ============  =======  =========  =========  ========  =======  ===========
+   ff_85C_1v08   842      0.765      5.29       90.90     61.63    51.80
+   tt_27C_1v20   836      0.401      1.77       87.24     63.93    51.54
+   ss_85C_1v08   822      0.607      7.70       84.36     65.53    53.87
+   ss_m40C_1v08  800      0.254      -1.63      83.73     64.27    51.49
+   ff_m40C_1v32  843      0.289      -1.47      89.77     61.46    49.32
+   ============  =======  =========  =========  ========  =======  ===========
+
+   The ff_85C_1v08 row is from ``crossings/crossings.toml``. Integrator
+   settling at ss_85C_1v08 is 57.46 ns. The loop gain keeps 4% of margin at
+   the crossing. Raising vb_casp by 21 mV gave 0.686 in a copy of the deck
+   with the earlier bias, at the cost of T2's drain, and is the next lever.
 
 Start-up read at the switches' kick (``startup``, ``top``)
    Both extractors took the row at each falling phase edge, where the

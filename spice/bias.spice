@@ -14,12 +14,20 @@ XPm_top pref pref pm_mid vdd sg13_lv_pmos w=16u l=0.5u
 XPm pm_mid pref vdd vdd sg13_lv_pmos w=8u l=1u
 
 * T0 gate, 20 of 825 uA
-* The T0 copy sits under a Tin copy at vcm_in, so it works at the real tail voltage (0.12 to 0.2 V).
-XPtail_top vb_tail pref ptail_mid vdd sg13_lv_pmos w=16u l=0.5u
-XPtail ptail_mid pref vdd vdd sg13_lv_pmos w=8u l=1u
-XNtail_cas vb_tail vcm_in tail_copy vss sg13_lv_nmos w=4.27u l=0.5u
+* The T0 copy sits under a Tin copy at vcm_in, so it works at the real tail voltage (0.16 to 0.23 V).
+* Hot and fast, vb_tail falls below the tail, and a Tin copy drained at vb_tail works in triode.
+* Its drain tail_d therefore sits 0.22 to 0.28 V above vb_tail, across Rtail.
+* 23 uA, 2.5 of them for Rtail
+* PMOS current grows more slowly than width in this kit, so 1.3 times the master's width gives 1.15 times its current.
+XPtail_top tail_d pref ptail_mid vdd sg13_lv_pmos w=20.9u l=0.5u
+XPtail ptail_mid pref vdd vdd sg13_lv_pmos w=10.45u l=1u
+XNtail_cas tail_d vcm_in tail_copy vss sg13_lv_nmos w=4.27u l=0.5u
 * one finger of T0, since the copy's current follows the finger width
 XNtail tail_copy vb_tail vss vss sg13_lv_nmos w=28u l=2u ng=1
+* level shift, 100 kOhm
+XRtail tail_d vb_tail vss rppd w=0.5u l=200u
+* 2.5 uA from vb_sink, L 2 as T1
+XNtail_sink vb_tail vb_sink vss vss sg13_lv_nmos w=2.4u l=2u
 XCtail vb_tail vss cap_cmim w=10u l=10u
 
 * input common mode, a Tin copy over a triode device that sets the tail voltage

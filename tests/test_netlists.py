@@ -5,7 +5,7 @@ import re
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "cparasitic"}
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "cparasitic"}
 KIT_CELL = re.compile(r"sg13g2_[a-z0-9]+_[0-9]+$")
 
 
