@@ -1,4 +1,4 @@
-* blk_phase: gap, phi1e lead and high time of the phases
+* blk_phase: gap, phi1e and phi2e leads and high time of the phases
 
 * supply ramped from zero, since the phase latch has no operating point at ss -40 C 1.32 V
 vsup vdd 0 pwl(0 0 5n {vdd})
@@ -10,7 +10,7 @@ vclk clk_src 0 pulse(0 {vdd} 50n 0.2n 0.2n 99.8n 200n)
 rclk clk_src clk_buf 1k
 xclk clk_half clk_buf vdd vss sg13g2_buf_2
 
-xdut vdd vss clk_half phi1 phi1_b phi1e phi1e_b phi2 phi2_b phase_gen
+xdut vdd vss clk_half phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e_b phase_gen
 
 * switch gates and wiring
 cphi1 phi1 0 100f
@@ -19,10 +19,12 @@ cphi1e phi1e 0 100f
 cphi1e_b phi1e_b 0 100f
 cphi2 phi2 0 100f
 cphi2_b phi2_b 0 100f
+* one NOR input and its wire
+cphi2e_b phi2e_b 0 10f
 
 .control
 set num_threads=1
-save vdd phi1 phi1_b phi1e phi1e_b phi2 phi2_b vsup#branch
+save vdd phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e_b vsup#branch
 tran 0.05n 500n
 meas tran supply avg v(vdd) from=10n to=40n
 let low = 0.1 * supply
@@ -39,6 +41,8 @@ meas tran gap21eb trig v(phi2_b) val=$&upper td=240n rise=1 targ v(phi1e_b) val=
 meas tran gap12b trig v(phi1_b) val=$&upper td=240n rise=1 targ v(phi2_b) val=$&upper td=240n fall=1
 meas tran gap12eb trig v(phi1e_b) val=$&upper td=240n rise=1 targ v(phi2_b) val=$&upper td=240n fall=1
 meas tran lead trig v(phi1e) val=$&half td=240n fall=1 targ v(phi1) val=$&half td=240n fall=1
+* phi2e ends, phi2e_b rising, before phi2 falls near 450 ns
+meas tran lead2 trig v(phi2e_b) val=$&half td=340n rise=1 targ v(phi2) val=$&half td=340n fall=1
 meas tran high1 trig v(phi1) val=$&half td=240n rise=1 targ v(phi1) val=$&half td=240n fall=1
 meas tran high2 trig v(phi2) val=$&half td=340n rise=1 targ v(phi2) val=$&half td=340n fall=1
 * supply power over one clock period, switch gate loads included
@@ -56,9 +60,11 @@ if high2 < high
 end
 let gap_ns = gap * 1e9
 let lead_ns = lead * 1e9
+let lead2_ns = lead2 * 1e9
 let high_ns = high * 1e9
 echo "phase_gap_ns = $&gap_ns"
 echo "phi1e_lead_ns = $&lead_ns"
+echo "phi2e_lead_ns = $&lead2_ns"
 echo "phase_high_ns = $&high_ns"
 echo "phase_power_uw = $&power_uw"
 .endc

@@ -295,6 +295,59 @@ Calibrated offset beyond one unit in five samples (``top``, CI run of commit 0a8
    operation by up to 0.80 mV, so the gap lies between the two measuring
    conditions. We have not traced it yet.
 
+Search and operation up to 1.08 mV apart (``top``, tt_27C_1v20)
+   On commit 8229745 the search's raw offset less the raw offset in
+   operation was 0.005 mV in the nominal run and -1.078, +0.171, +0.219,
+   -0.220 and +0.110 mV in samples 1 to 5 (``signoff sim
+   signoff/vetfold.toml top --corner tt_27C_1v20 --samples 5``), and sample 1
+   calibrated to 0.744 mV. Like every top run, these simulate the extracted
+   core, though signoff labels their figures schematic. We reran the deck of
+   sample 1 with one part changed at a time. In this kit a device with
+   mm_ok=0 takes no draw, so dropping one device's mismatch would move the
+   draws of every later device. Each changed device therefore stays in
+   place, idle, beside a copy with mm_ok=0 that does its work. The search read
+   -0.727 mV in every rerun that left its short alone, so no other device
+   moved.
+
+   ============================================================  ===========  ============  =======
+   Sample 1 with                                                 search (mV)  in operation  gap
+   ============================================================  ===========  ============  =======
+   every device as drawn                                         -0.727       +0.351        -1.078
+   no mismatch in the transfer and bottom-plate switch cells     -0.728       -0.789        +0.061
+   no mismatch in the transfer switch cells                      -0.727       -0.809        +0.082
+   no mismatch in the four main switch devices alone             -0.727       +0.432        -1.159
+   search short 60 mV below vcm_in                               -0.788       +0.333        -1.121
+   main switches of 4 um in place of 16 um                       -0.721       +0.132        -0.853
+   transfer switches opened on an early phi2                     -0.727       -0.869        +0.141
+   ============================================================  ===========  ============  =======
+
+   The transfer switches carry the gap, through the mismatch of their
+   bootstrap and discharge devices and not of their main device. The input
+   common mode moves the search by 1 uV per mV, so the 60 mV of phi1 accounts
+   for 0.06 mV at most. Main switches of 4 um cost 1.0 ns of settling at
+   ss_85C_1v08 (57.5 to 58.5 ns, ``integrator``) and left most of the gap, so
+   we did not keep them. The transfer switches opened on phi2x, which
+   followed phi2, so they opened together with the input-side switches and
+   the CMFB switches of phi2. We take it that the drive's mismatch moves each
+   side's gate edge within that kick, so each side keeps a different share of
+   it. An early end of phi2 for the transfer switches, as phi1e is for the
+   bottom plates, took sample 1 to +0.141 mV and 0.413 mV calibrated, and
+   left sample 3 at +0.208 mV against +0.219 mV (decks with the new gates
+   free of mismatch).
+
+   phase_gen now gives phi2e_b, a NAND of early2 and late2, and the transfer
+   gate follows it. Its lead over the fall of phi2 is 1.36 to 4.33 ns over
+   the four corners (``blk_phase``, row transfer_phase_lead). The new gates
+   take draws, so the samples of the five-sample run on the new circuit
+   (same command, on commit 8af3923 with this change) are other draws. Their
+   gaps are +0.106, -0.135, +0.383, +0.336 and +0.103 mV, and the
+   calibrated offsets 0.127, 0.187, 0.513, 0.245 and 0.236 mV, so sample 3
+   still lies beyond one unit plus the comparator's share (0.41 mV). Settling
+   at ss_85C_1v08 went from 57.5 to 59.0 ns. We take it that the output's
+   final value, read as phi2 falls, now carries the kick of the transfer
+   switches' opening, which we did not measure apart. The gap stands on
+   the pending list after these three attempts.
+
 cal_decision stopped with a time step too small (``cal_decision``)
    On the circuit before the vcm_in capacitor the bench stopped with
    "Timestep too small" at ss_85C_1v08 and ss_m40C_1v08, at nodes vdd or

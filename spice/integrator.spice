@@ -1,13 +1,16 @@
 * vetfold integrator application, the stage of the benches
 
 .subckt integrator vdd vss vinp vinn vin_cm sump sumn outp outn vcm_in cal_en
-+ phi1 phi1_b phi1e phi1e_b phi2 phi2_b
++ phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e_b
 
 * transfer gating
 * The summing-node switches stay open while cal_en is high, so a signal at the
 * input moves no charge into the OTA while the offset is being searched.
 * The sampling switches and the CMFB phases keep running.
-xgate_nor phi2x phi2_b cal_en vdd vss sg13g2_nor2_2
+* The summing-node switches open on phi2e, before the input-side and CMFB
+* switches. Opened with phi2, the mismatch of their drives let each side keep a
+* different share of those kicks, up to 1.1 mV at the input in a sample.
+xgate_nor phi2x phi2e_b cal_en vdd vss sg13g2_nor2_2
 xgate_inv phi2x_b phi2x vdd vss sg13g2_inv_2
 
 * sampling capacitors, 1 pF

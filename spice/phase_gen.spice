@@ -1,5 +1,5 @@
-* phase_gen: non-overlapping phases with an early phi1
-.subckt phase_gen vdd vss clk_half phi1 phi1_b phi1e phi1e_b phi2 phi2_b
+* phase_gen: non-overlapping phases with an early phi1 and an early end of phi2
+.subckt phase_gen vdd vss clk_half phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e_b
 
 xclk_inv clk_b clk_half vdd vss sg13g2_inv_1
 
@@ -50,4 +50,9 @@ xlead2bi late2 slow2b vdd vss sg13g2_inv_1
 xpre2 late2_b late2 vdd vss sg13g2_inv_2
 xdrv2 phi2 late2_b vdd vss sg13g2_inv_4
 xdrv2_b phi2_b late2 vdd vss sg13g2_inv_4
+
+* phi2e_b falls with phi2 and rises with the early tap, so the transfer
+* switches open before the input-side and CMFB switches kick the summing nodes.
+* It drives one NOR input, so the NAND needs no driver.
+xnand2e phi2e_b early2 late2 vdd vss sg13g2_nand2_1
 .ends phase_gen

@@ -1,7 +1,7 @@
 * vetfold analog top
 
 .subckt vetfold vdd vss ibias clk_half cmp_clk inp inn outp outn vcm_in
-+ phi1 phi1_b phi1e phi1e_b phi2 phi2_b
++ phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e_b
 + trim5 trim4 trim3 trim2 trim1 trim0 trim_half cal_en int_reset cmp_q
 
 * bias
@@ -21,7 +21,7 @@ xcmp vdd vss outp outn cmp_clk cmp_q cmp_q_b comparator
 xcal vdd vss inp inn outp outn vcm_in cal_en int_reset cal_switch
 
 * phases
-xphase vdd vss clk_half phi1 phi1_b phi1e phi1e_b phi2 phi2_b phase_gen
+xphase vdd vss clk_half phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e_b phase_gen
 
 * wire loads, estimated
 xw_outp outp vss cparasitic c=20f

@@ -103,11 +103,13 @@ def phase_answers(rise1, width1, width1e, rise2, width2):
 def test_phase_gap_lead_and_high(timing):
     rise1, width1, width1e, rise2, width2 = timing
     fields = {"PHI1_RISE": f"{rise1}", "PHI1_WIDTH": f"{width1}", "PHI1E_WIDTH": f"{width1e}",
-              "PHI2_RISE": f"{rise2}", "PHI2_WIDTH": f"{width2}"}
+              "PHI2_RISE": f"{rise2}", "PHI2_WIDTH": f"{width2}", "PHI2E_WIDTH": f"{width2 - 1.5}"}
     figures = run_bench("blk_phase", "phase_stub.spice", **fields)
     gap, lead, high = phase_answers(*timing)
     assert figures["phase_gap_ns"] == pytest.approx(gap, abs=0.03)
     assert figures["phi1e_lead_ns"] == pytest.approx(lead, abs=0.03)
+    # phi2e_b ends its low 1.5 ns before phi2 falls
+    assert figures["phi2e_lead_ns"] == pytest.approx(1.5, abs=0.03)
     assert figures["phase_high_ns"] == pytest.approx(high, abs=0.03)
     # the stand-in's 12 kOhm, and a little for the clock buffer
     assert figures["phase_power_uw"] == pytest.approx(120, abs=2)
@@ -116,7 +118,7 @@ def test_phase_gap_lead_and_high(timing):
 def test_phase_gap_includes_complements():
     rise1, width1, width1e, rise2, width2 = 53, 96.9, 94.9, 154, 95.9
     fields = {"PHI1_RISE": f"{rise1}", "PHI1_WIDTH": f"{width1}", "PHI1E_WIDTH": f"{width1e}",
-              "PHI2_RISE": f"{rise2}", "PHI2_WIDTH": f"{width2}",
+              "PHI2_RISE": f"{rise2}", "PHI2_WIDTH": f"{width2}", "PHI2E_WIDTH": f"{width2 - 1.5}",
               "PHI1B_FALL": f"{rise1 - 1}", "PHI1B_WIDTH": f"{width1 + 1}"}
     figures = run_bench("blk_phase", "phase_stub_skewed.spice", **fields)
     gap, _, _ = phase_answers(rise1, width1, width1e, rise2, width2)

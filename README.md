@@ -45,7 +45,7 @@ under `spice/` holds its one block, built only of these and of our own blocks.
 | cal_switch | `spice/cal_switch.spice` | input short to vcm_in, output short for int_reset |
 | boot_switch | `spice/boot_switch.spice` | bootstrapped NMOS switch |
 | boot_ref_switch | `spice/boot_ref_switch.spice` | bootstrapped switch charged from vcm_in, for the summing nodes |
-| phase_gen | `spice/phase_gen.spice` | non-overlapping phi1, phi2 and an early phi1e |
+| phase_gen | `spice/phase_gen.spice` | non-overlapping phi1, phi2, an early phi1e and an early end of phi2 (phi2e_b) |
 | vetfold | `spice/vetfold.spice` | analog top of the blocks above |
 | integrator | `spice/integrator.spice` | the application: 1 pF sampling and integrating MIM capacitors a side |
 | vetfold_cal | `rtl/vetfold_cal.sv` | reset, divider, start-up wait, search, integrator reset, done |
@@ -62,6 +62,7 @@ The analog top has these ports.
 | outp, outn | output | OTA outputs |
 | vcm_in | output | input common mode for the integrator |
 | phi1, phi1e, phi2 (and \_b) | output | phases for the integrator switches |
+| phi2e_b | output | transfer phase, ending before phi2 |
 | trim5 to trim0, trim_half | input | trim code |
 | cal_en, int_reset | input | input short and integrator reset |
 | cmp_q | output | comparator decision |
