@@ -89,7 +89,9 @@ rcm cm_src vin_cm 50
 rinp cm_src vinp 50
 rinn cm_src vinn 50
 
-.options reltol=1e-3
+* trtol 1 as in the benches with the logic. At ngspice's 7 this bench stopped
+* with a time step too small at node vdd, at ss_m40C_1v08 and at ff_m40C_1v32.
+.options reltol=1e-3 trtol=1
 
 * decision times
 .csparam t_strobe = {start + (trial - 1)*tclk}

@@ -165,9 +165,10 @@ corner unless the row says otherwise.
        finish on 2 cores.
      - high
      - The DAC's unit sources are one device a bit, the integrator steps at
-       1 ns over 5.5 us, the top benches save only what a figure reads, and
-       the search develops 4 clocks in place of 8. The budget is still
-       missed (see the README).
+       1 ns over 5.5 us, the top benches save only what a figure reads, the
+       search develops 4 clocks in place of 8, and the benches simulate the
+       extracted core with its fingers merged into the schematic's devices.
+       The budget is still missed (see the README).
      - the README's CPU-minutes and 8-core time of the CI run, each bench's
        ``minutes`` bound
    * - R7
@@ -181,16 +182,16 @@ corner unless the row says otherwise.
      - The search's own residual differed from the offset measured in
        operation by 0.2 to 0.5 mV in the samples.
      - medium
-     - Open. The search's own residual and raw offset, from its trial slopes,
-       are printed beside the signed offsets in operation. The gap shows
-       already between the raw offsets, before any trim, so it lies in the
-       two measuring conditions and not in the search's decisions. Which part
-       dominates (the transfer switches' charge, or the summing nodes' common
-       mode in phi1) is not found yet. The figures are in the README, and
-       the row stands on the pending list.
-     - ``top.search_residual_mv`` beside ``top.offset_signed_mv`` and
-       ``top.search_raw_mv`` beside ``top.offset_raw_signed_mv`` at every
-       corner and sample
+     - Partly fixed. The gap lies between the raw offsets, before any trim.
+       Reruns of one sample with the mismatch of one part removed at a time
+       put it in the transfer switches' drive devices, which opened together
+       with the phi2 switches' kick. The summing nodes' common mode in phi1
+       gave 0.06 mV at most. The transfer switches now open on phi2e_b, an
+       early end of phi2. Up to 0.38 mV is left over five samples at
+       typical, and the row stands on the pending list with the two fixes tried
+       (Design notes).
+     - ``top.search_raw_mv`` beside ``top.offset_raw_signed_mv`` at every
+       corner and sample, ``blk_phase.phi2e_lead_ns`` (transfer_phase_lead)
 
 Review of the shorter search
 ----------------------------

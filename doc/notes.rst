@@ -345,8 +345,8 @@ Search and operation up to 1.08 mV apart (``top``, tt_27C_1v20)
    still lies beyond one unit plus the comparator's share (0.41 mV). Settling
    at ss_85C_1v08 went from 57.5 to 59.0 ns. We take it that the output's
    final value, read as phi2 falls, now carries the kick of the transfer
-   switches' opening, which we did not measure apart. The gap stands on
-   the pending list after these three attempts.
+   switches' opening, which we did not measure apart. What is left of the
+   gap stands on the pending list.
 
 cal_decision stopped with a time step too small (``cal_decision``)
    On the circuit before the vcm_in capacitor the bench stopped with
@@ -357,7 +357,14 @@ cal_decision stopped with a time step too small (``cal_decision``)
    capacitor the schematic runs went through at all four corners, but in the
    CI run of commit 0a8330c, with the drawn core extracted, the bench stopped
    again at ss_m40C_1v08, at 1.36 us and node vdd, before its first trial.
-   We have not found the cause, and the row stands on the pending list.
+   With the fingers merged it went through there, but the CI run of commit
+   486b077 stopped it at ff_m40C_1v32 (0.567 us, node vdd, in the supply
+   ramp). This bench has no XSPICE device, so it ran at ngspice's trtol of 7,
+   where the benches with the logic run at 1 and have not stopped there. At
+   trtol 1 it decides all four trials right at the four corners, with 91 to
+   276 mV at the strobe (``signoff sim signoff/vetfold.toml cal_decision
+   --samples 0``), for 21 CPU-minutes in place of 12. We have not found the
+   cause in the circuit.
 
 CI of 578 CPU-minutes, and still above its budget (``signoff run``)
    The first cut's CI took 578 CPU-minutes. The DAC's unit sources are now
@@ -400,6 +407,14 @@ Top runs at 14 CPU-minutes with the drawn core (``top``, tt_27C_1v20)
    its inverter's threshold), went through with gmin 1e-10, but saved
    nothing there (554 against 556 CPU-seconds). The top benches keep
    ngspice's own trtol and gmin.
+
+Two top runs stopped with a time step too small (``top``, CI run of commit 486b077)
+   Samples 1 and 2 at ss_m40C_1v08 stopped at 12.652 and 12.852 us, 1.7 ns
+   after a clock edge, with no node named. Reruns of their decks with gmin
+   1e-10 in place of 1e-12 went through (0.104 and 0.417 mV calibrated),
+   as one such stop at xtrtol 3 had before. The benches with the logic now
+   run at gmin 1e-10. With it, at xtrtol 3, tt_27C_1v20 gave the same
+   offsets to the fifth digit as without it.
 
 Drawn OTA core
 --------------

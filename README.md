@@ -236,6 +236,16 @@ under Results it ended SIGNOFF PASS, and its ota_ac runs on the extracted
 core gave the same figures as those of `signoff/vetfold.toml` (only the phase
 margin is a row of that configuration). The drawn core covers 73,480 um2.
 
+Magic's extraction has one device a finger, 248 in all. `make extracted`
+writes it with `signoff extract signoff/ota_core.toml ota_core`, and
+`scripts/merge_fingers.py` merges the fingers of each device back into the
+schematic's 21 devices, with the summed widths, junction areas and
+perimeters, drops the 28 dummies whose four terminals share one net, and
+keeps every capacitor. `signoff/vetfold.toml` simulates that netlist
+(`extracted`), which signoff matches against the schematic, and
+`signoff/ota_core.toml` still simulates Magic's own. The merge took a third
+off each transient run (Design notes).
+
 `scripts/rule_check.py` is our own measure of two of the kit's rules from the
 SG13G2 Layout Rules (sections 7.2.2, 5.16, 5.17 and 5.25): every part of an N+
 Activ outside NWell lies within 20 um of a contacted substrate tie (LU.b), and
@@ -245,6 +255,7 @@ Mn.f, TM2.bR). It exits non-zero on any violation or on a file it cannot read.
 outside each limit, that `tests/cases/rule_layouts.py` writes at test time.
 
     make gds              # build/gds/ota_core.gds
+    make extracted        # Magic's netlist of the core and its merged fingers
     make rule-check       # our own LU.b and wide-metal spacing measure
     make layout-picture   # doc/ota_core_layout.png
 
