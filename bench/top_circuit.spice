@@ -4,8 +4,8 @@
 * These runs use reltol 1e-3, which halves their time. At tt_27C_1v20 against
 * 1e-4 the trim code was the same and the offsets moved by under 1 uV.
 * gmin 1e-10 in place of 1e-12: two runs at ss_m40C_1v08 stopped with a time step
-* too small 1.7 ns after a clock edge, and went through with it. At tt_27C_1v20 the
-* offsets did not move in their fifth digit.
+* too small 1.7 ns after a clock edge, and went through with it. At xtrtol 3 and
+* tt_27C_1v20 it left the offsets the same to their fifth digit.
 .options reltol=1e-3 gmin=1e-10
 
 * supply, ramped while rst_n is low

@@ -75,9 +75,9 @@ OTA's first-cut sizes from them.
 ## Results
 
 Every figure below comes from one `signoff run signoff/vetfold.toml`, in the
-CI run of commit 0a8330c in a fresh clone with an empty HOME (`.ci/run`,
+CI run of commit b179de7 in a fresh clone with an empty HOME (`.ci/run`,
 2026-12-25). Each bench there simulates the drawn ota_core as extracted with
-its capacitance, and every other block from its schematic with estimated wire
+its capacitance, its fingers merged into the schematic's devices, and every other block from its schematic with estimated wire
 loads. signoff labels these runs schematic, since not every block is
 extracted. The last column says extracted core for the benches that hold
 ota_core and schematic for the blocks' own benches. No figure here comes from
@@ -86,38 +86,35 @@ its five samples.
 
 | Row | Limit | tt_27C_1v20 | ss_85C_1v08 | ss_m40C_1v08 | ff_m40C_1v32 | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
-| dc_gain | at least 80 | 87.2 | 84.4 | 83.8 | 89.8 | dB | extracted core |
+| dc_gain | at least 80 | 87.2 | 84.4 | 83.7 | 89.8 | dB | extracted core |
 | dc_gain_stretch | at least 95 (stretch) | 87.2 |  |  |  | dB | extracted core |
-| unity_gain_frequency | at least 50 | 109.0 | 82.5 | 114.5 | 146.0 | MHz | extracted core |
-| phase_margin | at least 55 | 62.8 | 64.5 | 63.2 | 60.2 | deg | extracted core |
-| cross_loop_gain | at most 0.8 | 0.399 | 0.609 | 0.258 | 0.29 | V/V | extracted core |
-| cm_phase_margin | at least 45 | 52.8 | 54.8 | 52.2 | 50.3 | deg | extracted core |
-| input_noise | at most 15 | 6.07 | 7.3 | 5.17 | 4.82 | nV/rtHz | extracted core |
-| settling | at most 60 | 46.3 | 58.1 | 48.1 | 35.5 | ns | extracted core |
-| offset_calibrated | at most 1 | 0.107 to 0.553 | 0.0306 to 0.281 | 0.0236 to 0.322 | 0.133 to 0.843 | mV | extracted core |
+| unity_gain_frequency | at least 50 | 110.6 | 83.2 | 114.7 | 147.4 | MHz | extracted core |
+| phase_margin | at least 55 | 63.9 | 65.5 | 64.3 | 61.5 | deg | extracted core |
+| cross_loop_gain | at most 0.8 | 0.401 | 0.607 | 0.254 | 0.289 | V/V | extracted core |
+| cm_phase_margin | at least 45 | 51.5 | 53.9 | 51.5 | 49.3 | deg | extracted core |
+| input_noise | at most 15 | 6.08 | 7.3 | 5.16 | 4.81 | nV/rtHz | extracted core |
+| settling | at most 60 | 46.5 | 59.0 | 49.0 | 35.3 | ns | extracted core |
+| offset_calibrated | at most 1 | 0.127 to 0.513 | 0.0353 to 0.537 | 0.104 to 0.417 | 0.0492 to 0.467 | mV | extracted core |
 | calibration_clocks | at most 80 | 45 | 45 | 45 | 45 | clocks | extracted core |
-| offset_raw | reported | 0.107 to 1.58 | 0.122 to 1.33 | 0.0807 to 1.16 | 0.0264 to 1.7 | mV | extracted core |
-| power | at most 3 | 1.65 |  |  |  | mW | extracted core |
-| function | at most 1 | 0.0769 | 0.0884 | 0.0755 | 0.0834 | % | extracted core |
-| function_long | at most 1 | 0.0506 |  |  |  | % | extracted core |
-| startup | at most 5 | 1.75 | 2.95 | 1.96 | 1.35 | us | extracted core |
+| offset_raw | reported | 0.169 to 0.627 | 0.128 to 0.579 | 0.151 to 0.729 | 0.185 to 0.738 | mV | extracted core |
+| power | at most 3 | 1.66 |  |  |  | mW | extracted core |
+| function | at most 1 | 0.0841 | 0.0954 | 0.077 | 0.0933 | % | extracted core |
+| function_long | at most 1 | 0.0547 |  |  |  | % | extracted core |
+| startup | at most 5 | 1.65 | 3.46 | 1.86 | 1.05 | us | extracted core |
 | boot_on_resistance | at most 200 | 74.1 | 114.6 | 118.0 | 54.7 | Ohm | schematic |
 | switch_device_voltage | at most 1.65 | 1.48 | 1.4 | 1.45 | 1.58 | V | schematic |
 | cal_input_resistance | at most 1000 | 140.8 | 172.2 | 192.1 | 113.2 | Ohm | schematic |
 | cal_reset_resistance | at most 2000 | 59.4 | 87.6 | 84.2 | 45.3 | Ohm | schematic |
-| phase_non_overlap | at least 0.5 | 2.46 | 4.49 | 4.71 | 1.45 | ns | schematic |
+| phase_non_overlap | at least 0.5 | 2.5 | 4.56 | 4.77 | 1.47 | ns | schematic |
 | early_phase_lead | at least 0.3 | 2.22 | 3.96 | 4.12 | 1.27 | ns | schematic |
+| transfer_phase_lead | at least 0.3 | 2.35 | 4.16 | 4.33 | 1.36 | ns | schematic |
 | comparator_decides | at least 1 | 1 | 1 | 1 | 1 | 1 = both signs of 1 mV resolved | schematic |
 | comparator_delay | at most 10 | 0.524 | 0.993 | 1.77 | 0.318 | ns | schematic |
 | dac_dnl | at most 0.5 | 3.68e-05 | 9.33e-05 | 0.000393 | 1.58e-05 | LSB | schematic |
 | logic_calibration_clocks | exactly 45 | 45 | 45 | 45 | 45 | clocks | schematic |
-| offset_full_scale_calibration | at most 1 |  |  | 0.292 |  | mV | extracted core |
-| cal_decision_after_rail | at least 4 | 4 | 4 | no value | 4 | of 4 decisions | extracted core |
+| cal_decision_after_rail | at least 4 | 4 | 4 | 4 | 4 | of 4 decisions | extracted core |
+| offset_full_scale_calibration | at most 1 |  |  | 0.303 |  | mV | extracted core |
 
-cal_decision_after_rail met at three corners (4 of 4 decisions right, with
-214, 275 and 100 mV at the strobe at tt_27C_1v20, ss_85C_1v08 and
-ff_m40C_1v32) and gave no value at ss_m40C_1v08, where ngspice stopped with a
-time step too small before the first trial. It stands on the pending list.
 dc_gain_stretch is a stretch row and gates nothing. The offsets are the
 integrator's mean step per cycle with zero input, over eight cycles, as a
 magnitude. Noise is estimated from `.noise`, since ngspice has no periodic
@@ -126,11 +123,11 @@ the logic's bench, its reset test and its flow are not built yet and stand on
 the pending list.
 
 The extracted core keeps the margins that we sized in before drawing, 3 dB
-over the gain limit and 4 deg over both phase margin limits: at least 83.8 dB
-(ss_m40C_1v08), 60.2 deg of phase margin and 50.3 deg of common-mode phase
-margin (ff_m40C_1v32). Settling pays for them, 58.1 ns at ss_85C_1v08 against
-60 ns, where the first cut's schematic gave 53.2 ns (the Design notes say
-what moved).
+over the gain limit and 4 deg over both phase margin limits: at least 83.7 dB
+(ss_m40C_1v08), 61.5 deg of phase margin and 49.3 deg of common-mode phase
+margin (ff_m40C_1v32). Settling pays for them, 59.0 ns at ss_85C_1v08 against
+60 ns, where the first cut's schematic gave 53.2 ns. The early end of phi2
+added 1.5 ns of it (the Design notes say what moved).
 
 ### Calibration
 
@@ -138,67 +135,69 @@ The search runs with trim_half high and drops it at the end, so it leaves at
 most half a step, one DAC unit, plus the comparator's share. A unit is the DAC
 unit current over gm_in, from `blk_dac` and `ota_ac` on the schematic: 0.36 mV
 at tt_27C_1v20, 0.44 mV at ss_85C_1v08, 0.32 mV at ss_m40C_1v08 and 0.30 mV at
-ff_m40C_1v32. `cal_decision` gives half a step 214, 275 and 100 mV at the
-strobe at tt_27C_1v20, ss_85C_1v08 and ff_m40C_1v32 (the run at ss_m40C_1v08
-stopped, see above), so the comparator's offset, estimated at 15 mV at 3 sigma
+ff_m40C_1v32. `cal_decision` gives half a step 215, 276, 91 and 100 mV at
+the strobe at those four corners, so the comparator's offset, estimated at 15 mV at 3 sigma
 for its input pair, refers to at most 0.05 mV at the input. Every calibrated
 offset should then lie within one unit plus 0.05 mV at its corner.
 
 Over the nominal run and its five samples, the calibrated offset lies
-within that bound at ss_85C_1v08 (at most 0.41 mV against 0.49 mV) and
-ss_m40C_1v08 (0.32 mV against 0.37 mV), but not in two samples at
-tt_27C_1v20 (0.52 and 0.55 mV against 0.41 mV) and three at ff_m40C_1v32
-(up to 0.84 mV against 0.35 mV). Every sample still meets the 1 mV row. No
-search made a decision against the balance of its own trial slopes
-(`search_wrong_decisions` is 0 in all 24 runs).
+within that bound in 17 of 24 runs. It does not in one sample at
+tt_27C_1v20 (0.51 mV against 0.41 mV), one at ss_85C_1v08 (0.54 against
+0.49 mV), two at ss_m40C_1v08 (up to 0.42 against 0.37 mV) and three at
+ff_m40C_1v32 (up to 0.47 against 0.35 mV). Every sample meets the 1 mV row. No search made a decision against
+the balance of its own trial slopes (`search_wrong_decisions` is 0 in all 24
+runs).
 
-The search's own residual (`search_residual_mv`, from the slopes of its
-trials) sits beside the signed offset in operation (`offset_signed_mv`).
-The two differ by up to 0.62 mV at tt_27C_1v20 and 0.78 mV at ff_m40C_1v32
-(0.38 and 0.35 mV at the slow corners). The same difference shows between the
-search's raw offset (`search_raw_mv`) and the raw offset in operation, before
-any trim (up to 0.59 mV at tt_27C_1v20 and 0.80 mV at ff_m40C_1v32), so it
-lies in the two measuring conditions, the inputs held at vcm_in with the
-transfer switches open against the integrator in operation, and not in the
-search's decisions. We have not yet found which part dominates, the transfer
-switches' charge or the summing nodes' common mode in phi1, and the gap stands
-on the pending list.
+The search's raw offset (`search_raw_mv`, from the slopes of its trials)
+sits beside the raw offset in operation (`offset_raw_signed_mv`). They now
+differ by at most 0.38 mV at tt_27C_1v20, 0.31 mV at ss_85C_1v08, 0.26 mV
+at ss_m40C_1v08 and 0.43 mV at ff_m40C_1v32, where the CI run of commit
+0a8330c gave up to 0.80 mV. Reruns of one sample with the mismatch of one
+part removed at a time put the gap in the drive devices of the transfer
+switches, which opened within the kick of the other phi2 switches, and not
+in the summing nodes' common mode in phi1 (at most 0.06 mV). The transfer
+switches now open on phi2e_b, an early end of phi2 (Design notes). What is
+left stands on the pending list.
 
 ### Start-up and the crossings
 
-The output common mode reaches 10 mV of vcm_out 1.35 to 2.95 us after the
-supply ramp, slowest at ss_85C_1v08, where it settles 7.5 mV above vcm_out.
-The logic waits 50 clocks, which leaves 3.4 us for it before the eight
-zero-input cycles of the raw offset.
+The output common mode reaches 10 mV of vcm_out 1.05 to 3.46 us after the
+supply ramp, slowest at ss_85C_1v08, where it settles 8.8 mV above vcm_out.
+The logic waits 50 clocks, 4.95 us after the ramp, before cal_en. The eight
+zero-input cycles of the raw offset begin 3.35 us after the ramp, so at
+ss_85C_1v08 the first of them still sees the common mode settling. That row
+is reported, with no limit. The early end of phi2 made start-up there 0.5 us
+slower than the run with the new tail bias copy alone (2.96 us, Design notes).
 
-The blocks' shortest benches also ran once, nominal, at
-the crossings of the ranges that the locked corners leave out (`make
-crossings`, which writes the Crossings table in `doc/crossings.rst`, run on
-the circuit of commit 0a8330c, with ota_core extracted in the benches that
-hold it, though the table says schematic as `signoff sim` labels it). At ff
-85 C 1.08 V the output common mode does not settle within the 10 mV band and
-the cross loop gain is 0.854 against 0.8. Both stand on the pending list, and
-the Design notes give the cause found for the first, a tail bias copy in
-triode at 85 C.
+The blocks' shortest benches also ran once, nominal, at the crossings of the
+ranges that the locked corners leave out (`make crossings`, which writes the
+Crossings table in `doc/crossings.rst`). That run was on the circuit of
+commit 8af3923, with the new tail bias copy but before the early end of phi2
+and gmin 1e-10, with ota_core extracted in the benches that hold it, though
+the table says schematic as `signoff sim` labels it. Every row holds there,
+among them a cross loop gain of 0.765 and a start-up common mode 5.3 mV from
+vcm_out at ff 85 C 1.08 V, which missed before the tail bias copy got its own
+drain. The crossings were not run again on the final circuit.
 
 ### CI cost
 
-The CI run above took 631 CPU-minutes (628.6 user and 1.9 system, from
-`/usr/bin/time -v`) and 88 minutes on 8 cores, against the 200 CPU-minutes and
+The CI run above took 366 CPU-minutes (364.8 user and 1.5 system, from
+`/usr/bin/time -v`) and 50 minutes on 8 cores, against the 200 CPU-minutes and
 30 minutes that CI must fit. The three largest benches, by the run time of
-their single-threaded ngspice runs, were `top` (24 runs, 503 minutes, the
-longest 23 minutes), `startup` (4 runs, 35 minutes) and `integrator` (4 runs,
-31 minutes). Each top run simulates 13.4 us with 607 devices, 248 of them the
-extracted core's fingers. The budget is missed and stands on the pending list
-with the levers we tried. Each bench's `minutes` bound is at least three times
-its longest run in this CI run. The top bench at tt_27C_1v20 gave the same
-result at ngspice's own trtol as at xtrtol 3 (0.3547 against 0.3539 mV
-calibrated, step error 0.0769 against 0.0771%, 1.6467 against 1.6466 mW),
-and the start-up bench 1.7528 us either way.
+their single-threaded ngspice runs, were `top` (24 runs, 292 minutes, the
+longest 14 minutes), `cal_decision` (4 runs, 22 minutes) and `startup` (4
+runs, 17 minutes). Each top run simulates 13.4 us with about 450 PSP
+transistors, and ngspice spends 90% of it evaluating them. With the
+extracted core's fingers merged, CI took 363 CPU-minutes in the run of
+commit 486b077 where the run of commit 0a8330c took 631, but the budget
+is still missed and stands on the pending list with the levers we tried
+(Design notes). Each bench's `minutes` bound is at least three times its
+longest run in this CI run.
 
 The plot below is the nominal run at tt_27C_1v20 with the extracted core, from
-`make top` on the circuit of commit 0a8330c: the outputs, the input (full scale through the
-calibration, shaded), and the trim code of the search.
+`make top` on the circuit of commit 0a8330c, before the finger merge, the new
+tail bias copy and the early end of phi2: the outputs, the input (full scale
+through the calibration, shaded), and the trim code of the search.
 
 ![Power-up, calibration and integration at tt_27C_1v20](doc/top_tt.png)
 
