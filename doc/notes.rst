@@ -345,8 +345,9 @@ Search and operation up to 1.08 mV apart (``top``, tt_27C_1v20)
    still lies beyond one unit plus the comparator's share (0.41 mV). Settling
    at ss_85C_1v08 went from 57.5 to 59.0 ns. We take it that the output's
    final value, read as phi2 falls, now carries the kick of the transfer
-   switches' opening, which we did not measure apart. What is left of the
-   gap stands on the pending list.
+   switches' opening, which we did not measure apart. Start-up at
+   ss_85C_1v08 went from 2.96 to 3.46 us (CI run of commit b179de7), still
+   within the 5 us row. What is left of the gap stands on the pending list.
 
 cal_decision stopped with a time step too small (``cal_decision``)
    On the circuit before the vcm_in capacitor the bench stopped with
