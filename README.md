@@ -171,13 +171,12 @@ slower than the run with the new tail bias copy alone (2.96 us, Design notes).
 
 The blocks' shortest benches also ran once, nominal, at the crossings of the
 ranges that the locked corners leave out (`make crossings`, which writes the
-Crossings table in `doc/crossings.rst`). That run was on the circuit of
-commit 8af3923, with the new tail bias copy but before the early end of phi2
-and gmin 1e-10, with ota_core extracted in the benches that hold it, though
-the table says schematic as `signoff sim` labels it. Every row holds there,
-among them a cross loop gain of 0.765 and a start-up common mode 5.3 mV from
-vcm_out at ff 85 C 1.08 V, which missed before the tail bias copy got its own
-drain. The crossings were not run again on the final circuit.
+Crossings table in `doc/crossings.rst`), on the circuit of commit 5294d81,
+the CI run's circuit, with ota_core extracted in the benches that hold it,
+though the table says schematic as `signoff sim` labels it. Every row holds
+there, among them a cross loop gain of 0.765 and a start-up common mode
+3.9 mV from vcm_out at ff 85 C 1.08 V, both of which missed before the tail
+bias copy got its own drain.
 
 ### CI cost
 
@@ -195,9 +194,9 @@ is still missed and stands on the pending list with the levers we tried
 longest run in this CI run.
 
 The plot below is the nominal run at tt_27C_1v20 with the extracted core, from
-`make top` on the circuit of commit 0a8330c, before the finger merge, the new
-tail bias copy and the early end of phi2: the outputs, the input (full scale
-through the calibration, shaded), and the trim code of the search.
+`make top` on the circuit of commit 5294d81, the CI run's circuit: the
+outputs, the input (full scale through the calibration, shaded), and the
+trim code of the search.
 
 ![Power-up, calibration and integration at tt_27C_1v20](doc/top_tt.png)
 
