@@ -188,7 +188,8 @@ corner unless the row says otherwise.
        with the phi2 switches' kick. The summing nodes' common mode in phi1
        gave 0.06 mV at most. The transfer switches now open on phi2e_b, an
        early end of phi2. Up to 0.38 mV is left over five samples at
-       typical, and the row stands on the pending list with the two fixes tried
+       typical and 0.43 mV at ff_m40C_1v32 (CI run of commit b179de7),
+       and the row stands on the pending list with the two fixes tried
        (Design notes).
      - ``top.search_raw_mv`` beside ``top.offset_raw_signed_mv`` at every
        corner and sample, ``blk_phase.phi2e_lead_ns`` (transfer_phase_lead)

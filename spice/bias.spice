@@ -15,8 +15,8 @@ XPm pm_mid pref vdd vdd sg13_lv_pmos w=8u l=1u
 
 * T0 gate, 20 of 825 uA
 * The T0 copy sits under a Tin copy at vcm_in, so it works at the real tail voltage (0.16 to 0.23 V).
-* Hot and fast, vb_tail falls below the tail, and a Tin copy drained at vb_tail works in triode.
-* Its drain tail_d therefore sits 0.22 to 0.28 V above vb_tail, across Rtail.
+* Hot and fast, vb_tail falls below the tail, where a Tin copy drained at vb_tail works in triode.
+* So the copy drains into tail_d, 0.22 to 0.28 V above vb_tail across Rtail.
 * 23 uA, 2.5 of them for Rtail
 * PMOS current grows more slowly than width in this kit, so 1.3 times the master's width gives 1.15 times its current.
 XPtail_top tail_d pref ptail_mid vdd sg13_lv_pmos w=20.9u l=0.5u
