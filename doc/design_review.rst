@@ -167,8 +167,10 @@ corner unless the row says otherwise.
      - The DAC's unit sources are one device a bit, the integrator steps at
        1 ns over 5.5 us, the top benches save only what a figure reads, the
        search develops 4 clocks in place of 8, and the benches simulate the
-       extracted core with its fingers merged into the schematic's devices.
-       The budget is still missed (see the README).
+       extracted core with its fingers merged into the schematic's devices,
+       and CI gives ngspice's heap huge pages. Wider tolerances stopped runs
+       with a time step too small. The budget is still missed (see the
+       README).
      - the README's CPU-minutes and 8-core time of the CI run, each bench's
        ``minutes`` bound
    * - R7
@@ -189,8 +191,9 @@ corner unless the row says otherwise.
        gave 0.06 mV at most. The transfer switches now open on phi2e_b, an
        early end of phi2. Up to 0.38 mV is left over five samples at
        typical and 0.43 mV at ff_m40C_1v32 (CI run of commit b179de7),
-       and the row stands on the pending list with the two fixes tried
-       (Design notes).
+       and the row stands on the pending list with the three fixes tried,
+       the third a discharge device of four times the area, which moved the
+       gaps by at most 0.05 mV (Design notes).
      - ``top.search_raw_mv`` beside ``top.offset_raw_signed_mv`` at every
        corner and sample, ``blk_phase.phi2e_lead_ns`` (transfer_phase_lead)
 

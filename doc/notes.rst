@@ -349,6 +349,25 @@ Search and operation up to 1.08 mV apart (``top``, tt_27C_1v20)
    ss_85C_1v08 went from 2.96 to 3.46 us (CI run of commit b179de7), still
    within the 5 us row. What is left of the gap stands on the pending list.
 
+   A third fix was tried on commit f3aa677: the weak lower discharge device of
+   boot_ref_switch (Xdis2) at 1.2/0.26 um in place of 0.6/0.13 um, the same
+   strength at four times the area, so half its threshold mismatch. Rerun of
+   ``signoff sim signoff/vetfold.toml top --corner tt_27C_1v20 --samples 5``
+   against the CI run of commit b179de7, same draws:
+
+   ========  ==============  ==============
+   Sample    gap before      gap after
+   ========  ==============  ==============
+   1         +0.106 mV       +0.097 mV
+   2         -0.135 mV       -0.170 mV
+   3         +0.383 mV       +0.337 mV
+   4         +0.336 mV       +0.353 mV
+   5         +0.102 mV       +0.120 mV
+   ========  ==============  ==============
+
+   The gap did not follow the device, so its mismatch does not carry it, and
+   we kept the drawn size. The gap stays pending after three fixes.
+
 cal_decision stopped with a time step too small (``cal_decision``)
    On the circuit before the vcm_in capacitor the bench stopped with
    "Timestep too small" at ss_85C_1v08 and ss_m40C_1v08, at nodes vdd or
@@ -416,6 +435,48 @@ Two top runs stopped with a time step too small (``top``, CI run of commit 486b0
    as one such stop at xtrtol 3 had before. The benches with the logic now
    run at gmin 1e-10. With it, at xtrtol 3, tt_27C_1v20 gave the same
    offsets to the fifth digit as without it.
+
+CI of 366 CPU-minutes after the merge (``signoff run``, CI run of commit b179de7)
+   The 24 top runs took 292 of the 366 CPU-minutes. A profile of a top run
+   (perf, software clock) puts 80% of the time in the PSP model's evaluation
+   and its libm calls, so the cost is device evaluations, each of about 410
+   PSP transistors at every Newton iteration. Alone a top run took 104
+   CPU-seconds over its first 3.5 us, and 151 with seven others beside it,
+   so about a third of CI's time is the runs contending for memory.
+
+   We screened the tolerances on eight top decks of that CI run (the nominal
+   run and one sample at each corner), over their first 3.5 us:
+
+   ==============================================  ===============  ==========
+   Options (gmin 1e-10, reltol 1e-3 unless named)   CPU change       stopped
+   ==============================================  ===============  ==========
+   chgtol 3e-14                                     -27%             0 of 8
+   chgtol 5e-14                                     -27%             0 of 8
+   chgtol 3e-14, largest step 2 ns                  -31%             0 of 8
+   chgtol 5e-14, largest step 2 ns                  -37%             2 of 8
+   chgtol 1e-13, largest step 5 ns                  -48%             2 of 8
+   reltol 1e-4, xtrtol 7, chgtol 1e-13              -32%             0 of 8
+   reltol 1e-4, xtrtol 7, chgtol 1e-13, 2 ns        -40%             1 of 8
+   reltol 1e-4, xtrtol 7, chgtol 1e-13, 5 ns        -40%             1 of 8
+   reltol 1e-4, xtrtol 7, chgtol 3e-13, 5 ns        -50%             1 of 8
+   reltol 1e-4, xtrtol 10, chgtol 5e-14             -22%             1 of 8
+   ==============================================  ===============  ==========
+
+   Every stop was a time step too small with no cause named, in the supply
+   ramp or 6 ns after a clock edge, and a record with every node saved showed
+   the same place each time: the inverter after the second delay node of a
+   phase_gen branch, switching. The step fell by eighths, as ngspice cuts it
+   when Newton fails, to below its smallest step. itl4 200 and gmin 1e-9 did
+   not help, and ideal capacitors in place of the MIM on the delay nodes
+   stopped at the same inverter. The stops come and go
+   with the step history (the same deck stopped or ran with a different stop
+   time), so eight clean windows do not show that 29 full runs will be
+   clean, and we kept the tolerances that the CI run of b179de7 passed with.
+   What we kept costs nothing in accuracy: CI now gives ngspice's heap
+   transparent huge pages (``GLIBC_TUNABLES`` in ``.ci/run``), which took the
+   eight windows from 149 to 135 CPU-seconds each with the same time points,
+   and a whole top run at tt_27C_1v20 to the same offsets to the sixth digit.
+   The budget stays pending.
 
 Drawn OTA core
 --------------

@@ -19,8 +19,9 @@ module vetfold_cal (
     output logic       cal_done
 );
 
-    // Start-up takes up to 2.95 us after the ramp (ss 85 C). The wait gives it
-    // 3.4 us, then 16 clocks for the raw offset's eight zero-input cycles.
+    // The wait ends 4.95 us after the ramp, and its last 16 clocks hold the raw
+    // offset's eight zero-input cycles, from 3.35 us. Start-up takes up to
+    // 3.46 us (ss 85 C), so there the first of them still sees it settle.
     localparam int WaitClocks    = 50;
     localparam int SettleClocks  = 8;
     localparam int DevelopClocks = 4;
