@@ -75,8 +75,9 @@ OTA's first-cut sizes from them.
 ## Results
 
 Every figure below comes from one `signoff run signoff/vetfold.toml`, in the
-CI run of commit b179de7 in a fresh clone with an empty HOME (`.ci/run`,
-2026-12-25). Each bench there simulates the drawn ota_core as extracted with
+CI run of commit 6f1a334 in a fresh clone with an empty HOME (`.ci/run`,
+2026-12-26). Its circuit is that of commit b179de7, whose CI run gave the
+same figures. Each bench there simulates the drawn ota_core as extracted with
 its capacitance, its fingers merged into the schematic's devices, and every other block from its schematic with estimated wire
 loads. signoff labels these runs schematic, since not every block is
 extracted. The last column says extracted core for the benches that hold
@@ -180,18 +181,21 @@ bias copy got its own drain.
 
 ### CI cost
 
-The CI run above took 366 CPU-minutes (364.8 user and 1.5 system, from
-`/usr/bin/time -v`) and 50 minutes on 8 cores, against the 200 CPU-minutes and
+The CI run above took 321 CPU-minutes (319.7 user and 1.3 system, from
+`/usr/bin/time -v`) and 43 minutes on 8 cores, against the 200 CPU-minutes and
 30 minutes that CI must fit. The three largest benches, by the run time of
-their single-threaded ngspice runs, were `top` (24 runs, 292 minutes, the
-longest 14 minutes), `cal_decision` (4 runs, 22 minutes) and `startup` (4
-runs, 17 minutes). Each top run simulates 13.4 us with about 450 PSP
-transistors, and ngspice spends 90% of it evaluating them. With the
-extracted core's fingers merged, CI took 363 CPU-minutes in the run of
-commit 486b077 where the run of commit 0a8330c took 631, but the budget
-is still missed and stands on the pending list with the levers we tried
-(Design notes). Each bench's `minutes` bound is at least three times its
-longest run in this CI run.
+their single-threaded ngspice runs, were `top` (24 runs, 253 minutes, the
+longest 11.5 minutes), `cal_decision` (4 runs, 20 minutes) and `startup` (4
+runs, 15 minutes). Each top run simulates 13.4 us with about 410 PSP
+transistors, and 80% of its time goes to evaluating them. With the extracted
+core's fingers merged CI went from 631 to 366 CPU-minutes, and huge pages for
+ngspice's heap took it to 321 with the same figures. Wider tolerances, which
+would save up to half of each run, stopped some runs with a time step too
+small. The budget is still missed and stands on the pending list with the
+levers we tried (Design notes). At the same CPU time a 2-core machine would
+take about 160 minutes, beyond CI's 120 (an estimate, not a run).
+Each bench's `minutes` bound is at least three times its longest run in this
+CI run.
 
 The plot below is the nominal run at tt_27C_1v20 with the extracted core, from
 `make top` on the circuit of commit 5294d81, the CI run's circuit: the
