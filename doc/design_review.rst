@@ -169,8 +169,9 @@ corner unless the row says otherwise.
        search develops 4 clocks in place of 8, and the benches simulate the
        extracted core with its fingers merged into the schematic's devices,
        and CI gives ngspice's heap huge pages. Wider tolerances stopped runs
-       with a time step too small. The budget is still missed (see the
-       README).
+       with a time step too small, at phase_gen's slowly ramping delay
+       nodes; with ideal phases the same decks took them without a stop.
+       The budget is still missed (see the README).
      - the README's CPU-minutes and 8-core time of the CI run, each bench's
        ``minutes`` bound
    * - R7

@@ -92,8 +92,7 @@ Bootstrapped switch node at 4 to 5 V (``blk_boot``)
    resistance from 50 mV above the node's level, near 2.5 kOhm of bench
    resistance.
 
-Discharge cascode of the bootstrapped switch at 1.6 V drain-source
-(``blk_boot``)
+Discharge cascode of the bootstrapped switch at 1.6 V drain-source (``blk_boot``)
    The cascode's source floated up while the gate was high. A PMOS now holds
    it at vdd while the switch is on.
 
@@ -482,7 +481,31 @@ CI of 366 CPU-minutes after the merge (``signoff run``, CI run of commit b179de7
    tried last against floating nodes, did not stop the stops: with chgtol
    1e-13 and a largest step of 5 ns one of the eight decks still stopped over
    7 us, and two and three of eight stopped with chgtol 1e-12 and with reltol
-   1e-4, xtrtol 7, chgtol 3e-13 and 5 ns. The budget stays pending.
+   1e-4, xtrtol 7, chgtol 3e-13 and 5 ns.
+
+   The stops point at phase_gen's delay nodes, each an inv_1 charging a MIM
+   slowly into the next inverter. More screens of the same eight decks,
+   outside the project, changed only phase_gen. Mean CPU-seconds a deck over
+   3.5 us, with huge pages except the second row (149 there at the kept
+   tolerances):
+
+   ================================================  ===========  ==========
+   Decks with                                        CPU-seconds  stopped
+   ================================================  ===========  ==========
+   phase_gen as drawn, tolerances as kept            135          0 of 8
+   phase_gen as drawn, five of the wide settings     75 to 94     7 of 40
+   ideal phases, tolerances as kept                  98           0 of 8
+   ideal phases, three wide settings                 38 to 40     0 of 24
+   ideal phases, chgtol 1e-13 and 5 ns, over 7 us    81           0 of 8
+   3 um MIMs on the delay nodes, two wide settings   55 and 77    0 of 16
+   ================================================  ===========  ==========
+
+   The ideal phases are voltage sources that copy the drawn generator's
+   edges at tt_27C_1v20, and the small MIMs shorten its delays, so neither
+   is a design. They show that a phase generator whose delay nodes do not
+   ramp slowly would let the top runs take wider tolerances, for 30 to 40%
+   of today's CPU time, which would bring CI under its budget. That redesign
+   is the next lever, and the budget stays pending until it is made.
 
 Drawn OTA core
 --------------

@@ -191,7 +191,9 @@ transistors, and 80% of its time goes to evaluating them. With the extracted
 core's fingers merged CI went from 631 to 366 CPU-minutes, and huge pages for
 ngspice's heap took it to 321 with the same figures. Wider tolerances, which
 would save up to half of each run, stopped some runs with a time step too
-small. The budget is still missed and stands on the pending list with the
+small, at phase_gen's slowly ramping delay nodes. With ideal phases in their
+place the same decks took the wide tolerances without a stop, so a phase
+generator without slow delay ramps is the next lever. The budget is still missed and stands on the pending list with the
 levers we tried (Design notes). At the same CPU time a 2-core machine would
 take about 160 minutes, beyond CI's 120 (an estimate, not a run).
 Each bench's `minutes` bound is at least three times its longest run in this
