@@ -170,7 +170,7 @@ corner unless the row says otherwise.
        extracted core with its fingers merged into the schematic's devices,
        and CI gives ngspice's heap huge pages. Wider tolerances stopped runs
        with a time step too small, at phase_gen's slowly ramping delay
-       nodes; with ideal phases the same decks took them without a stop.
+       nodes. With ideal phases the same decks took them without a stop.
        The budget is still missed (see the README).
      - the README's CPU-minutes and 8-core time of the CI run, each bench's
        ``minutes`` bound
