@@ -498,14 +498,19 @@ CI of 366 CPU-minutes after the merge (``signoff run``, CI run of commit b179de7
    ideal phases, three wide settings                 38 to 40     0 of 24
    ideal phases, chgtol 1e-13 and 5 ns, over 7 us    81           0 of 8
    3 um MIMs on the delay nodes, two wide settings   55 and 77    0 of 16
+   buffer pair after the last squaring inverter      87 and 101   7 of 16
+   inv_2 as the last squaring inverter               78 and 112   5 of 16
    ================================================  ===========  ==========
 
    The ideal phases are voltage sources that copy the drawn generator's
    edges at tt_27C_1v20, and the small MIMs shorten its delays, so neither
-   is a design. They show that a phase generator whose delay nodes do not
-   ramp slowly would let the top runs take wider tolerances, for 30 to 40%
-   of today's CPU time, which would bring CI under its budget. That redesign
-   is the next lever, and the budget stays pending until it is made.
+   is a design. The last four rows ran chgtol 1e-13 with 5 ns and chgtol
+   5e-14 with 2 ns. A stronger or buffered squaring stage did not help, so
+   the slow ramp itself, not the load behind it, sets the stops. A phase
+   generator whose delay nodes do not ramp slowly would let the top runs take
+   wider tolerances for about 30% of today's CPU time, which by our estimate
+   (253 top minutes down to about 80) would bring CI under its budget. That
+   redesign is the next lever, and the budget stays pending until it is made.
 
 Drawn OTA core
 --------------
