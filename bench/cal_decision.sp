@@ -73,14 +73,8 @@ xbrst int_reset rst_in vdd vss sg13g2_buf_4
 xbstb cmp_clk stb_in vdd vss sg13g2_buf_4
 xbclkh clk_half clkh_in vdd vss sg13g2_buf_4
 
-* amplifier top and integrator, inputs shorted by cal_en
-xdut vdd vss ibias clk_half cmp_clk sump sumn outp outn vcm_in
-+ phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e_b
-+ trim5 trim4 trim3 trim2 trim1 trim0 trim_half cal_en int_reset cmp_q vetfold
-xint vdd vss vinp vinn vin_cm sump sumn outp outn vcm_in cal_en
-+ phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e_b integrator
-xload_p outp vss cap_cmim w=25.77u l=25.77u
-xload_n outn vss cap_cmim w=25.77u l=25.77u
+* amplifier, integrator and load, inputs shorted by cal_en
+.include bench/amp_integrator.spice
 cq cmp_q vss 5f
 
 * input at mid-supply through 50 Ohm

@@ -26,14 +26,8 @@ xbt1 trim1 vss vdd vss sg13g2_buf_4
 xbt0 trim0 vss vdd vss sg13g2_buf_4
 xbth trim_half vdd vdd vss sg13g2_buf_4
 
-* amplifier top and integrator
-xdut vdd vss ibias clk_half cmp_clk sump sumn outp outn vcm_in
-+ phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e_b
-+ trim5 trim4 trim3 trim2 trim1 trim0 trim_half cal_en int_reset cmp_q vetfold
-xint vdd vss vinp vinn vin_cm sump sumn outp outn vcm_in cal_en
-+ phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e_b integrator
-xload_p outp vss cap_cmim w=25.77u l=25.77u
-xload_n outn vss cap_cmim w=25.77u l=25.77u
+* amplifier, integrator and load
+.include bench/amp_integrator.spice
 
 * After the reset one sample of -0.5 V and one of +1 V, so the output
 * steps from -0.5 to +0.5 V. Changes fall mid-phase.

@@ -26,18 +26,8 @@ rrst rst_src rst_n 100
 xlogic vdd vss clk rst_n cmp_q trim5 trim4 trim3 trim2 trim1 trim0 trim_half
 + cal_en int_reset cmp_clk clk_half cal_done cal_logic
 
-* amplifier top
-xdut vdd vss ibias clk_half cmp_clk sump sumn outp outn vcm_in
-+ phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e_b
-+ trim5 trim4 trim3 trim2 trim1 trim0 trim_half cal_en int_reset cmp_q vetfold
-
-* integrator
-xint vdd vss vinp vinn vin_cm sump sumn outp outn vcm_in cal_en
-+ phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e_b integrator
-
-* 1 pF load of the next stage
-xload_p outp vss cap_cmim w=25.77u l=25.77u
-xload_n outn vss cap_cmim w=25.77u l=25.77u
+* amplifier, integrator and load
+.include bench/amp_integrator.spice
 
 * input around mid-supply through 50 Ohm, as the previous stage drives it
 vcm_src cm_src 0 {vdd/2}
