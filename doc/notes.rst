@@ -477,7 +477,8 @@ CI of 366 CPU-minutes after the merge (``signoff run``, CI run of commit b179de7
    and a whole top run at tt_27C_1v20 to the same offsets to the sixth digit.
    The CI run of commit 6f1a334, the first with it, took 321 CPU-minutes and
    43 minutes on 8 cores, where that of b179de7 took 366 and 50, and every
-   figure came out the same. A shunt of 1 TOhm on every node (rshunt 1e12),
+   figure came out the same. The CI run of commit 2acd747, with the same
+   netlists, took 338 and 45. A shunt of 1 TOhm on every node (rshunt 1e12),
    tried last against floating nodes, did not stop the stops: with chgtol
    1e-13 and a largest step of 5 ns one of the eight decks still stopped over
    7 us, and two and three of eight stopped with chgtol 1e-12 and with reltol

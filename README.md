@@ -75,9 +75,9 @@ OTA's first-cut sizes from them.
 ## Results
 
 Every figure below comes from one `signoff run signoff/vetfold.toml`, in the
-CI run of commit 6f1a334 in a fresh clone with an empty HOME (`.ci/run`,
-2026-12-26). Its circuit is that of commit b179de7, whose CI run gave the
-same figures. Each bench there simulates the drawn ota_core as extracted with
+CI run of commit 2acd747 in a fresh clone with an empty HOME (`.ci/run`,
+2026-12-26). Its circuit is that of commit b179de7, and the CI runs of both
+commits and of 6f1a334 gave the same figures. Each bench there simulates the drawn ota_core as extracted with
 its capacitance, its fingers merged into the schematic's devices, and every other block from its schematic with estimated wire
 loads. signoff labels these runs schematic, since not every block is
 extracted. The last column says extracted core for the benches that hold
@@ -181,21 +181,22 @@ bias copy got its own drain.
 
 ### CI cost
 
-The CI run above took 321 CPU-minutes (319.7 user and 1.3 system, from
-`/usr/bin/time -v`) and 43 minutes on 8 cores, against the 200 CPU-minutes and
+The CI run above took 338 CPU-minutes (336.5 user and 1.4 system, from
+`/usr/bin/time -v`) and 45 minutes on 8 cores, against the 200 CPU-minutes and
 30 minutes that CI must fit. The three largest benches, by the run time of
-their single-threaded ngspice runs, were `top` (24 runs, 253 minutes, the
-longest 11.5 minutes), `cal_decision` (4 runs, 20 minutes) and `startup` (4
-runs, 15 minutes). Each top run simulates 13.4 us with about 410 PSP
+their single-threaded ngspice runs, were `top` (24 runs, 266 minutes, the
+longest 12.5 minutes), `cal_decision` (4 runs, 21 minutes) and `integrator`
+(4 runs, 16 minutes). The same netlists took 321 CPU-minutes and 43 minutes
+in the CI run of commit 6f1a334, so runs vary by about 5%. Each top run simulates 13.4 us with about 410 PSP
 transistors, and 80% of its time goes to evaluating them. With the extracted
 core's fingers merged CI went from 631 to 366 CPU-minutes, and huge pages for
-ngspice's heap took it to 321 with the same figures. Wider tolerances, which
+ngspice's heap took it to 321 to 338 with the same figures. Wider tolerances, which
 would save up to half of each run, stopped some runs with a time step too
 small, at phase_gen's slowly ramping delay nodes. With ideal phases in their
 place the same decks took the wide tolerances without a stop, so a phase
 generator without slow delay ramps is the next lever. The budget is still missed and stands on the pending list with the
 levers we tried (Design notes). At the same CPU time a 2-core machine would
-take about 160 minutes, beyond CI's 120 (an estimate, not a run).
+take about 170 minutes, beyond CI's 120 (an estimate, not a run).
 Each bench's `minutes` bound is at least three times its longest run in this
 CI run.
 
