@@ -352,7 +352,8 @@ Search and operation up to 1.08 mV apart (``top``, tt_27C_1v20)
    boot_ref_switch (Xdis2) at 1.2/0.26 um in place of 0.6/0.13 um, the same
    strength at four times the area, so half its threshold mismatch. Rerun of
    ``signoff sim signoff/vetfold.toml top --corner tt_27C_1v20 --samples 5``
-   against the CI run of commit b179de7, same draws:
+   against the CI run of commit b179de7, same draws, both with the extracted
+   core and every other block schematic:
 
    ========  ==============  ==============
    Sample    gap before      gap after
@@ -444,7 +445,8 @@ CI of 366 CPU-minutes after the merge (``signoff run``, CI run of commit b179de7
    so about a third of CI's time is the runs contending for memory.
 
    We screened the tolerances on eight top decks of that CI run (the nominal
-   run and one sample at each corner), over their first 3.5 us:
+   run and one sample at each corner, extracted core, every other block
+   schematic), rerun with ngspice over their first 3.5 us:
 
    ==============================================  ===============  ==========
    Options (gmin 1e-10, reltol 1e-3 unless named)   CPU change       stopped
