@@ -24,9 +24,11 @@ cphi2e_b phi2e_b 0 10f
 
 .control
 set num_threads=1
-save vdd phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e_b vsup#branch
-tran 0.05n 500n
-meas tran supply avg v(vdd) from=10n to=40n
+* every net, for the slowest transition of any node of the generator,
+* kept from 240 ns on to keep the file small
+save all vsup#branch
+tran 0.05n 500n 240n
+meas tran supply avg v(vdd) from=240n to=440n
 let low = 0.1 * supply
 let half = 0.5 * supply
 let upper = 0.9 * supply
@@ -67,5 +69,7 @@ echo "phi1e_lead_ns = $&lead_ns"
 echo "phi2e_lead_ns = $&lead2_ns"
 echo "phase_high_ns = $&high_ns"
 echo "phase_power_uw = $&power_uw"
+set filetype=binary
+write phase.raw
 .endc
 .end

@@ -25,6 +25,9 @@ CELLS = {
     "sg13g2_nor2_1": ("Y A B VDD VSS", True),
     "sg13g2_buf_1": ("X A VDD VSS", False),
     "sg13g2_buf_4": ("X A VDD VSS", False),
+    # four inverters each, the inner two at L 0.13 um (sd1) and 0.5 um (sd3)
+    "sg13g2_dlygate4sd1_1": ("X A VDD VSS", False),
+    "sg13g2_dlygate4sd3_1": ("X A VDD VSS", False),
 }
 LOADS_FF = (2, 5, 10, 20, 50, 100, 200, 400)
 INPUT_SLEWS_PS = (50, 300, 1000)

@@ -3,23 +3,21 @@
 
 xclk_inv clk_b clk_half vdd vss sg13g2_inv_1
 
-* phi1 branch, started once phi2_b is high
-* Each delay node is an inv_1 on a MIM load and is squared up by the next inv_1.
-* inv_1 into 150 fF, 300 ps input slew: 0.48 ns at tt, 0.34 ns at ff -40 C, 0.72 ns at ss 85 C
-xnand1 start1_b clk_half phi2_b vdd vss sg13g2_nand2_1
-xgap1 slow1 start1_b vdd vss sg13g2_inv_1
-xcgap1 slow1 vss cap_cmim w=10u l=10u
-xgap1i early1_b slow1 vdd vss sg13g2_inv_1
-xgap1ii early1 early1_b vdd vss sg13g2_inv_1
+* Every delay is a kit delay gate, four inverters whose nodes each switch
+* within 0.35 ns at the slow corners. A node that crosses the next gate's
+* threshold slowly, as an inverter charging a MIM does over 1 to 3 ns, cut
+* ngspice's time step to nothing in the benches of the whole circuit.
+* Delays below are from sizing/delay.py's tables.
 
-* lead of phi1 over phi1e, two stages of inv_1 into 300 fF
-* 0.8 ns each at tt, 0.58 ns at ff -40 C, 1.3 ns at ss 85 C, plus 0.15 to 0.3 ns to square the edge
-xlead1a slow1a early1 vdd vss sg13g2_inv_1
-xclead1a slow1a vss cap_cmim w=14u l=14u
-xlead1ai mid1 slow1a vdd vss sg13g2_inv_1
-xlead1b slow1b mid1 vdd vss sg13g2_inv_1
-xclead1b slow1b vss cap_cmim w=14u l=14u
-xlead1bi late1 slow1b vdd vss sg13g2_inv_1
+* phi1 branch, started once phi2_b is high
+xnand1 start1_b clk_half phi2_b vdd vss sg13g2_nand2_1
+xstart1 start1 start1_b vdd vss sg13g2_inv_1
+* gap, dlygate4sd1 into 5 fF: 0.09 ns at ff -40 C, 0.19 ns at ss 85 C
+xgap1 early1 start1 vdd vss sg13g2_dlygate4sd1_1
+* lead of phi1 over phi1e, two dlygate4sd3 into 5 and 10 fF
+* 0.51 ns at ff -40 C, 1.09 ns at ss 85 C, and most of the gap
+xlead1a mid1 early1 vdd vss sg13g2_dlygate4sd3_1
+xlead1b late1 mid1 vdd vss sg13g2_dlygate4sd3_1
 
 * phi1e rises with phi1 and falls with the early tap
 xnand1e early1e_b early1 late1 vdd vss sg13g2_nand2_1
@@ -35,16 +33,10 @@ xdrv1_b phi1_b late1 vdd vss sg13g2_inv_4
 
 * phi2 branch, the same chain started once phi1_b is high
 xnand2 start2_b clk_b phi1_b vdd vss sg13g2_nand2_1
-xgap2 slow2 start2_b vdd vss sg13g2_inv_1
-xcgap2 slow2 vss cap_cmim w=10u l=10u
-xgap2i early2_b slow2 vdd vss sg13g2_inv_1
-xgap2ii early2 early2_b vdd vss sg13g2_inv_1
-xlead2a slow2a early2 vdd vss sg13g2_inv_1
-xclead2a slow2a vss cap_cmim w=14u l=14u
-xlead2ai mid2 slow2a vdd vss sg13g2_inv_1
-xlead2b slow2b mid2 vdd vss sg13g2_inv_1
-xclead2b slow2b vss cap_cmim w=14u l=14u
-xlead2bi late2 slow2b vdd vss sg13g2_inv_1
+xstart2 start2 start2_b vdd vss sg13g2_inv_1
+xgap2 early2 start2 vdd vss sg13g2_dlygate4sd1_1
+xlead2a mid2 early2 vdd vss sg13g2_dlygate4sd3_1
+xlead2b late2 mid2 vdd vss sg13g2_dlygate4sd3_1
 
 * phi2 outputs
 xpre2 late2_b late2 vdd vss sg13g2_inv_2
