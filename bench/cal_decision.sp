@@ -8,7 +8,7 @@
 * search does, 8 clocks after cal_en, on a falling edge of clk_half. The
 * logic leaves reset at 1 us and sees its first clock edge at 1.05 us.
 .param tclk = 100n
-.param wait = 50
+.param wait = 60
 .param develop = 4
 .param trial = {develop + 2}
 .param start = {1.05u + (wait + 7)*tclk}
@@ -83,9 +83,9 @@ rcm cm_src vin_cm 50
 rinp cm_src vinp 50
 rinn cm_src vinn 50
 
-* trtol 1 as in the benches with the logic. At ngspice's 7 this bench stopped
-* with a time step too small at node vdd, at ss_m40C_1v08 and at ff_m40C_1v32.
-.options reltol=1e-3 trtol=1
+* ngspice's own trtol of 7 and a largest step of 2 ns, as the benches with
+* the logic take them (top_circuit.spice)
+.options reltol=1e-3
 
 * decision times
 .csparam t_strobe = {start + (trial - 1)*tclk}
@@ -96,7 +96,7 @@ rinn cm_src vinn 50
 .control
 set num_threads=1
 save outp outn cmp_q
-tran 1n $&t_stop
+tran 1n $&t_stop 0 2n
 let vod = v(outp) - v(outn)
 
 * vod 1 ns before each strobe and q 60 ns after it

@@ -10,7 +10,8 @@ vid vid_src 0 0
 .control
 set num_threads=1
 save outp outn xdut.vcm_out phi1 phi2
-tran 1n 5.5u
+* largest step 2 ns, with the tolerances of top_circuit.spice
+tran 1n 5.5u 0 2n
 let vcm_err = (v(outp) + v(outn))/2 - v(xdut.vcm_out)
 set wr_singlescale
 set wr_vecnames

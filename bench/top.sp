@@ -10,9 +10,9 @@
 * -0.25, -0.25, +0.5 and +0.5 V. Each change falls mid-phase, 50 ns after a
 * clk_half edge.
 vid vid_src 0 pwl(
-+ 0 0 6.000u 0 6.001u 1 10.300u 1
-+ 10.301u 0 12.300u 0 12.301u -0.25 12.700u -0.25
-+ 12.701u 0.5 13.100u 0.5 13.101u 0)
++ 0 0 7.000u 0 7.001u 1 11.300u 1
++ 11.301u 0 13.300u 0 13.301u -0.25 13.700u -0.25
++ 13.701u 0.5 14.100u 0.5 14.101u 0)
 
 * supply for the control section
 .csparam vdd_half = {vdd/2}
@@ -20,10 +20,9 @@ vid vid_src 0 pwl(
 
 .control
 set num_threads=1
-* ngspice's own trtol of 1 for circuits with XSPICE devices. xtrtol 3 took a third off the run,
-* but stopped with a time step too small at ss_m40C_1v08 once the drawn core was in.
+* largest step 2 ns, with the tolerances of top_circuit.spice
 save outp outn vinp vinn cal_en cal_done phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0 trim_half vsupply#branch
-tran 1n 13.4u
+tran 1n 14.4u 0 2n
 let vod = v(outp) - v(outn)
 let vid = v(vinp) - v(vinn)
 
@@ -34,7 +33,7 @@ let cal_clocks = (t_done - t_en) / 100n
 echo "cal_clocks = $&cal_clocks"
 
 * supply power over calibration and integration
-meas tran i_supply avg vsupply#branch from=5.95u to=13.3u
+meas tran i_supply avg vsupply#branch from=6.95u to=14.3u
 let power_mw = -i_supply * vdd_cs * 1000
 echo "power_mw = $&power_mw"
 

@@ -4,9 +4,13 @@
 * These runs use reltol 1e-3, which halves their time. At tt_27C_1v20 against
 * 1e-4 the trim code was the same and the offsets moved by under 1 uV.
 * gmin 1e-10 in place of 1e-12: two runs at ss_m40C_1v08 stopped with a time step
-* too small 1.7 ns after a clock edge, and went through with it. At xtrtol 3 and
-* tt_27C_1v20 it left the offsets the same to their fifth digit.
-.options reltol=1e-3 gmin=1e-10
+* too small 1.7 ns after a clock edge, and went through with it.
+* xtrtol 7 gives the analog devices ngspice's own trtol, which it cuts to 1
+* for a circuit with XSPICE devices. With the decks' largest step of 2 ns this
+* halves a run, and the trim codes and offsets of the four corners stay within
+* 2 uV (Design notes). With the phase generator's slow delay nodes it stopped
+* runs with a time step too small.
+.options reltol=1e-3 gmin=1e-10 xtrtol=7
 
 * supply, ramped while rst_n is low
 vsupply vdd_src 0 pwl(0 0 1u {vdd})

@@ -1,5 +1,5 @@
 // Power-up offset calibration of the vetfold OTA. After reset the divider
-// starts at once and the logic waits 50 clocks with the trim at mid-scale, so
+// starts at once and the logic waits 60 clocks with the trim at mid-scale, so
 // bias and CMFB settle. A 6-bit successive-approximation search then runs with
 // trim_half high, each bit opening with one clock of integrator reset and
 // closing with a one-clock comparator strobe. Dropping trim_half after the
@@ -19,10 +19,10 @@ module vetfold_cal (
     output logic       cal_done
 );
 
-    // The wait ends 4.95 us after the ramp, and its last 16 clocks hold the raw
-    // offset's eight zero-input cycles, from 3.35 us. Start-up takes up to
-    // 3.46 us (ss 85 C), so there the first of them still sees it settle.
-    localparam int WaitClocks    = 50;
+    // The wait ends 5.95 us after the ramp, and its last 16 clocks hold the raw
+    // offset's eight zero-input cycles, from 4.35 us, at least 0.5 us after
+    // start-up at every corner (3.65 us at ss 85 C).
+    localparam int WaitClocks    = 60;
     localparam int SettleClocks  = 8;
     localparam int DevelopClocks = 4;
     localparam logic [5:0] MidCode = 6'b100000;

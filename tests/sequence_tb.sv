@@ -4,7 +4,7 @@
 module sequence_tb;
 
     localparam real ClockPeriod   = 100.0;
-    localparam int  WaitClocks    = 50;
+    localparam int  WaitClocks    = 60;
     localparam int  SettleClocks  = 8;
     localparam int  DevelopClocks = 4;
     localparam int  CalClocks     = 45;
