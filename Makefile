@@ -10,9 +10,21 @@ RTL = rtl/vetfold_cal.sv
 COSIM_TOP = rtl/vetfold_cal_cosim.sv
 IVERILOG_FLAGS = -g2012 -Wall -Wno-timescale
 
-.PHONY: all rtl gds extracted rule-check layout-picture test check top crossings clean
+.PHONY: all deps rtl gds extracted rule-check layout-picture test check top crossings clean
 
 all: rtl
+
+# Python packages that the scripts and tests import, in both Pythons. A stamp
+# keeps later runs from asking the registry again.
+DEPS_STAMP = build/deps.stamp
+deps: $(DEPS_STAMP)
+
+$(DEPS_STAMP):
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib gdstk
+	$(LAYOUT_PYTHON) -m pip install --quiet --disable-pip-version-check gdstk
+	@$(LAYOUT_PYTHON) -c "import klayout.db" || { echo "missing tool: klayout module in $(LAYOUT_PYTHON)"; exit 1; }
+	@mkdir -p $(dir $@)
+	touch $@
 
 rtl: build/rtl/vetfold_cal.vvp
 
@@ -26,7 +38,7 @@ build/rtl/vetfold_cal.vvp: $(COSIM_TOP) $(RTL)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s vetfold_cal_cosim -o $@ $(COSIM_TOP) $(RTL)
 
 # drawn ota_core, always rebuilt from the schematic's sizes (a second or two)
-gds:
+gds: deps
 	$(LAYOUT_PYTHON) layout/ota_core.py
 
 # The core as Magic extracts it, one device a finger, which signoff/ota_core.toml
@@ -46,13 +58,12 @@ layout-picture: gds
 		--output doc/ota_core_layout.png
 
 # tests/test_sequence.py compiles and runs the Icarus sequence bench
-test: rtl
+test: deps rtl
 	$(PYTHON) -m pytest -q tests/
 
-# the whole circuit at typical, with a plot of the outputs and the trim code
-top: rtl extracted
-	signoff sim signoff/vetfold.toml top --corner tt_27C_1v20 --out build/top
-	# the nominal run, not one of the mismatch samples beside it
+# the whole circuit at typical, nominal only, with a plot of the outputs and the trim code
+top: deps rtl extracted
+	signoff sim signoff/vetfold.toml top --corner tt_27C_1v20 --samples 0 --out build/top
 	SIGNOFF_DIR=$(CURDIR)/build/top/spec/top/tt_27C_1v20 \
 		$(PYTHON) scripts/plot_top.py --output $(CURDIR)/doc/top_tt.png
 
@@ -64,7 +75,7 @@ crossings: rtl extracted
 
 # everything that CI runs: build, signoff of both configurations and the tests
 # Every step runs even when one before it fails, so that CI shows them all.
-check: rtl extracted
+check: deps rtl extracted
 	status=0; \
 	$(PYTHON) scripts/rule_check.py build/gds/ota_core.gds || status=1; \
 	signoff run signoff/ota_core.toml || status=1; \
