@@ -92,7 +92,7 @@ corner unless the row says otherwise.
      - With the divider held in reset the CMFB never ran during the wait, and
        the output common mode sat far from vcm_out at ss_m40C_1v08.
      - medium
-     - rst_n is low only during the supply ramp. The logic waits 50 clocks
+     - rst_n is low only during the supply ramp. The logic waits 60 clocks
        with the divider running before cal_en.
      - ``startup.settle_us`` at every corner, ``tests/test_sequence.py``
    * - DR11
@@ -197,6 +197,53 @@ corner unless the row says otherwise.
        gaps by at most 0.05 mV (Design notes).
      - ``top.search_raw_mv`` beside ``top.offset_raw_signed_mv`` at every
        corner and sample, ``blk_phase.phi2e_lead_ns`` (transfer_phase_lead)
+   * - R9
+     - CI took 203 to 338 CPU-minutes on 8 cores, so a machine of 2 cores
+       could not finish it within 120 minutes.
+     - high
+     - phase_gen's delays are kit delay gates whose nodes switch within
+       0.35 ns, and the benches with the logic run at xtrtol 7 with a
+       largest step of 2 ns, which halves a top run. The integrator runs at
+       reltol 1e-3 (Design notes).
+     - the README's CPU-minutes and 8-core time of the CI run, each bench's
+       ``minutes`` bound, ``phase_node_transition``
+       (``blk_phase.phase_slowest_transition_ns``) at every corner
+   * - R10
+     - The integrator's step at ss_85C_1v08 settled in 59.0 ns against 60,
+       overshooting about 20% at 12 ns and ringing near 16 MHz. Only the
+       core is drawn, so the switches' and the integrator's wiring will add
+       load at the summing nodes.
+     - high
+     - Open, for the drawing of the switches. The new phase generator and
+       tolerances left settling at or below its earlier figure at every
+       corner (README).
+     - ``settling`` (``integrator.settle_ns``) at every corner
+   * - R11
+     - A draw of eight samples with 3.20 mV of raw offset at ff_m40C_1v32
+       ended at 1.04 mV after calibration, over the 1 mV row, while CI's
+       five draws stay under 0.75 mV raw. The search sees 0.73 of the raw
+       offset of operation.
+     - high
+     - Open, for the calibration across the trim range. It stands on the
+       pending list.
+     - ``offset_calibrated`` over 5 samples a corner, and a larger draw
+       outside CI
+   * - R12
+     - The eight zero-input cycles of the raw offset began at 3.35 us while
+       start-up at ss_85C_1v08 took 3.46 us.
+     - low
+     - The logic waits 60 clocks, so the cycles begin at 4.35 us, at least
+       0.5 us after start-up at every corner. Calibration still takes 45
+       clocks from cal_en.
+     - ``startup`` at every corner against the cycles' start, ``tests/test_sequence.py``,
+       ``tests/test_sequence_copies.py``, ``logic_calibration_clocks``
+   * - R13
+     - The README's first command, ``make top``, started six top runs for one
+       plot and needed packages that only CI installed.
+     - low
+     - ``make top`` runs the nominal run alone (``--samples 0``), and ``make
+       deps``, which both it and ``.ci/run`` take, installs the packages.
+     - ``.ci/run`` in a fresh clone, ``make top`` from a fresh clone
 
 Review of the shorter search
 ----------------------------

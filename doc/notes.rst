@@ -515,6 +515,117 @@ CI of 366 CPU-minutes after the merge (``signoff run``, CI run of commit b179de7
    (253 top minutes down to about 80) would bring CI under its budget. That
    redesign is the next lever, and the budget stays pending until it is made.
 
+Phase generator nodes ramping over 1 to 3 ns (``blk_phase``)
+   Each delay of the generator was an inv_1 charging a MIM of 100 to 200 fF,
+   squared by the next inverter. Its slowest node took 1.04 ns from 10 to 90%
+   at ff_m40C_1v32 and 3.00 ns at ss_85C_1v08, and the gaps were 1.47 ns
+   (ff_m40C_1v32) to 4.77 ns (ss_m40C_1v08) against the row's 0.5 ns, time
+   that the transfer phase lost. Every delay is now a kit delay gate,
+   dlygate4sd1 for the gap and two dlygate4sd3 for the lead, each four
+   inverters on their own small nodes, sized from ``sizing/delay.py``'s
+   tables (which now hold both cells). ``scripts/transitions.py`` reads every
+   net of the generator, its kit cells' inner nets included, from the bench's
+   rawfile and prints the slowest 10-90% transition, judged by our own row
+   phase_node_transition (at most 0.5 ns). Runs of ``signoff sim
+   signoff/vetfold.toml blk_phase`` at the four corners, schematic, before
+   (commit cb85398, with the new bench) and after:
+
+   ================  ===============  ===============  ===============  ===============
+   Corner            slowest (ns)     gap (ns)         phi1e lead (ns)  phi2e lead (ns)
+   ================  ===============  ===============  ===============  ===============
+   tt_27C_1v20       1.79 to 0.25     2.50 to 0.92     2.22 to 0.73     2.35 to 0.86
+   ss_85C_1v08       3.00 to 0.33     4.56 to 1.42     3.96 to 1.11     4.16 to 1.32
+   ss_m40C_1v08      2.80 to 0.28     4.77 to 1.27     4.12 to 0.94     4.33 to 1.15
+   ff_m40C_1v32      1.04 to 0.19     1.47 to 0.62     1.27 to 0.49     1.36 to 0.58
+   ================  ===============  ===============  ===============  ===============
+
+   The generator's supply power fell from 14.7 to 20.0 uW to 5.7 to 8.8 uW.
+   Four nets, the NAND stacks' inner nodes, never swing from 10 to 90% and
+   the script passes over them by name. The generator has 24 more
+   transistors than before.
+
+Runs stopped at phase edges at wider tolerances, with the new generator too (``top``)
+   We reran the tolerance screen on top decks with the new generator:
+   nominal, sample 1 and, from setting I on, sample 2 at each corner, made
+   by ``signoff sim`` on commit cb85398 with the new phase_gen (extracted
+   core, every other block schematic), over their first 3.5 us with eight
+   runs at once. CPU-seconds are the mean over the runs that went through.
+
+   ====================================================  ===========  ==========
+   Options (reltol 1e-3, gmin 1e-10 in every row)        CPU-seconds  stopped
+   ====================================================  ===========  ==========
+   as kept (trtol 1 for XSPICE, largest step 1 ns)       78           0 of 8
+   the same with the old generator                       88           0 of 8
+   largest step 5 ns                                     71           0 of 12
+   chgtol 1e-13, 5 ns                                    32           1 of 8
+   chgtol 1e-13, 5 ns, with the old generator            40           1 of 8
+   chgtol 3e-13, 5 ns                                    26           4 of 8
+   chgtol 3e-14, 5 ns                                    49           0 of 12
+   chgtol 5e-14, 2 ns                                    47           0 of 12
+   reltol 1e-4, xtrtol 7, chgtol 1e-13, 5 ns             40           1 of 8
+   xtrtol 7, chgtol 1e-13, 5 ns                          24           3 of 8
+   xtrtol 7, chgtol 3e-14, 5 ns                          26           6 of 12
+   xtrtol 7, 5 ns                                        34           2 of 8
+   xtrtol 3, 5 ns                                        48           1 of 8
+   xtrtol 3, chgtol 2e-14, 1 ns                          52           0 of 12
+   xtrtol 7, 1 ns                                        47           0 of 8
+   xtrtol 7, 2 ns                                        41           0 of 12
+   xtrtol 7, chgtol 2e-14, 2 ns                          36           0 of 12
+   ====================================================  ===========  ==========
+
+   Stops still came, now at the generator's edges in the running circuit
+   (late1 rising 3.5 ns after a clock edge) and in the supply ramp near
+   0.5 V, where the bootstrapped switches and the delay gates wake up in
+   weak inversion. Around a stop the accepted steps were 100 to 150 ps
+   across edges of about 100 ps, so several nodes flipped within one step,
+   and no smaller step then converged. itl4 100 and gmin 1e-9 left the stop
+   in place, trap and backward Euler removed it in the one deck tried. A
+   loose chgtol lets the steps grow across the edges, and the largest step
+   matters in the ramp. Full runs of 13.4 us, twelve decks at once:
+
+   ================================================  ===========  ==========
+   Options                                           CPU-seconds  stopped
+   ================================================  ===========  ==========
+   as kept                                           355          0 of 4
+   xtrtol 7, 1 ns                                    191          0 of 12
+   xtrtol 7, 2 ns                                    171          0 of 15
+   xtrtol 7, chgtol 2e-14, 2 ns                      148          1 of 12
+   ================================================  ===========  ==========
+
+   We took xtrtol 7 with a largest step of 2 ns for the benches with the
+   logic (``top``, ``top_long``, ``startup``), with chgtol left at ngspice's
+   own. xtrtol 7 gives the analog devices the trtol that ngspice uses
+   without XSPICE devices. ``cal_decision``, which has no XSPICE device,
+   takes the same trtol and step, and decided all four trials right at the
+   four corners (92 to 276 mV at the strobe). The choice stands on the CI
+   run below, in which every run went through.
+
+Integrator settling read 44 ns at ff_m40C_1v32 with a 2 ns step (``integrator``)
+   At ff_m40C_1v32 the third peak of the step's ring, 40 ns after phi2
+   rises, lies near the 1 mV band of 0.1%. With a 2 ns step it read 1.5 mV
+   and settling came out at 44.0 ns, and at 42.96 ns with the old generator
+   too, against 35.17 ns at 1 ns, so the step and not the generator moved
+   it. The integrator keeps its 1 ns step. At the configuration's reltol
+   1e-4 the deck with the new generator stopped with a time step too small
+   at 1.25 us (node vdd), and at reltol 1e-3 with gmin 1e-10 it stopped at
+   4.85 us. At reltol 1e-3 it went through at the four corners with 46.0,
+   58.1, 48.5 and 35.2 ns (tt_27C_1v20, ss_85C_1v08, ss_m40C_1v08,
+   ff_m40C_1v32; decks of commit cb85398 with the new generator), each
+   within 0.5 ns of the CI run of commit 2acd747 or below it.
+
+Raw offset cycles read while start-up settled (``top``, ``startup``)
+   The eight zero-input cycles of the raw offset began 3.35 us after the
+   supply ramp, and start-up at ss_85C_1v08 took 3.45 us with the new
+   generator and 3.65 us at the new tolerances. There the common mode
+   settles 8.0 mV above vcm_out, inside the 10 mV band by little, and lies
+   between 9.3 and 10.4 mV from 3.0 to 4.0 us, so a small change moves the
+   crossing of the band by tenths of a microsecond. The logic now waits 60
+   clocks in place of 50, so cal_en comes 5.95 us after the ramp and the
+   cycles begin at 4.35 us, 0.7 us after the slowest start-up. The 45
+   calibration clocks from cal_en are the same, and every top run is 1 us
+   longer. Settling the common mode well inside its band at ss_85C_1v08
+   would shorten start-up itself, which we did not try.
+
 Drawn OTA core
 --------------
 
