@@ -3,9 +3,10 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
+
+import run_folder
 
 # terminal names of the kit devices we use, in netlist order
 TERMINALS = {
@@ -126,12 +127,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        data = Path(args.data)
-        if not data.is_absolute():
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise VoltageError("SIGNOFF_DIR is not set")
-            data = Path(folder) / data
+        data = run_folder.resolve(args.data, VoltageError)
         columns = load(data)
         if "time" not in columns:
             raise VoltageError(f"{data} has no time column")

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+import run_folder
+
 MIN_ROWS = 4
 OFFSET_CYCLES = 8
 
@@ -20,13 +22,7 @@ class FigureError(Exception):
 # wrdata files
 
 def resolve(name):
-    path = Path(name)
-    if not path.is_absolute():
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise FigureError(f"SIGNOFF_DIR is not set, so {name} cannot be found")
-        path = Path(folder) / path
-    return path
+    return run_folder.resolve(name, FigureError)
 
 
 def load(name, columns):

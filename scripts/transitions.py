@@ -10,11 +10,12 @@ no such transition, and the script says how many it passed over.
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+import run_folder
 
 
 class TransitionError(Exception):
@@ -141,12 +142,7 @@ def main(argv=None):
     parser.add_argument("--name", required=True, help="figure name, printed in ns")
     args = parser.parse_args(argv)
     try:
-        path = Path(args.raw)
-        if not path.is_absolute():
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise TransitionError("SIGNOFF_DIR is not set")
-            path = Path(folder) / path
+        path = run_folder.resolve(args.raw, TransitionError)
         vectors = read_raw(path)
         for needed in ("time", args.supply.lower()):
             if needed not in vectors:
