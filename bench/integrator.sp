@@ -39,8 +39,8 @@ einn vinn_src cm_src vid_src 0 -0.5
 rinp vinp_src vinp 50
 rinn vinn_src vinn 50
 
-* reltol 1e-3 in place of the configuration's 1e-4, which halves the run and
-* moved settling by under 0.4 ns. The step stays at 1 ns: the third peak of
+* reltol 1e-3 in place of the configuration's 1e-4, which takes 40% off a run and
+* moved settling by under 0.1 ns. The step stays at 1 ns: the third peak of
 * the ring sits near the 0.1% band at ff_m40C_1v32, and a 2 ns step read it
 * 0.6 mV higher, 44 ns in place of 35 ns.
 .options reltol=1e-3

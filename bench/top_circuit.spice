@@ -8,8 +8,8 @@
 * xtrtol 7 gives the analog devices ngspice's own trtol, which it cuts to 1
 * for a circuit with XSPICE devices. With the decks' largest step of 2 ns this
 * halves a run, and the trim codes and offsets of the four corners stay within
-* 2 uV (Design notes). With the phase generator's slow delay nodes it stopped
-* runs with a time step too small.
+* 2 uV (Design notes). It needs a phase generator whose nodes switch fast
+* (row phase_node_transition): slowly ramping delay nodes stopped runs.
 .options reltol=1e-3 gmin=1e-10 xtrtol=7
 
 * supply, ramped while rst_n is low
