@@ -171,7 +171,7 @@ corner unless the row says otherwise.
        and CI gives ngspice's heap huge pages. Wider tolerances stopped runs
        with a time step too small, at phase_gen's slowly ramping delay
        nodes. With ideal phases the same decks took them without a stop.
-       The budget is still missed (see the README).
+       R9 carries the rest.
      - the README's CPU-minutes and 8-core time of the CI run, each bench's
        ``minutes`` bound
    * - R7
@@ -190,8 +190,8 @@ corner unless the row says otherwise.
        put it in the transfer switches' drive devices, which opened together
        with the phi2 switches' kick. The summing nodes' common mode in phi1
        gave 0.06 mV at most. The transfer switches now open on phi2e_b, an
-       early end of phi2. Up to 0.38 mV is left over five samples at
-       typical and 0.43 mV at ff_m40C_1v32 (CI run of commit b179de7),
+       early end of phi2. Up to 0.27 mV is left over five samples at
+       typical and 0.42 mV at ff_m40C_1v32 (CI run of commit 076b4b2),
        and the row stands on the pending list with the three fixes tried,
        the third a discharge device of four times the area, which moved the
        gaps by at most 0.05 mV (Design notes).

@@ -626,6 +626,36 @@ Raw offset cycles read while start-up settled (``top``, ``startup``)
    longer. Settling the common mode well inside its band at ss_85C_1v08
    would shorten start-up itself, which we did not try.
 
+CI of 91 CPU-minutes with the new phase generator (``signoff run``, CI run of commit 076b4b2)
+   With the new generator and the tolerances above, CI in a fresh clone with
+   an empty HOME took 91 CPU-minutes and 12 minutes 45 seconds on 8 cores,
+   every run went through, and the top runs took 68 of them (README). The
+   nominal runs of ``top`` and ``integrator`` at the four corners ran again
+   on the same netlists at the tolerances that CI had before (trtol 1,
+   1 ns and reltol 1e-4 for the integrator), by ``signoff sim
+   signoff/vetfold.toml`` in a copy of commit 076b4b2 with only those lines
+   changed. Extracted core, every other block schematic. Before and after:
+
+   ============  =======  ===================  ==============  =============  ===============  ==============
+   Corner        trim     calibrated (mV)      raw (uV)        power (mW)     step error (%)   settling (ns)
+   ============  =======  ===================  ==============  =============  ===============  ==============
+   tt_27C_1v20   32, 32   -0.36320, -0.36234   -1.84, -1.75    1.6488 both    0.0718, 0.0699   45.97, 46.01
+   ss_85C_1v08   31, 31   0.42728, 0.42692     0.99, 0.98      1.4495 both    0.0905, 0.0900   58.01, 58.06
+   ss_m40C_1v08  32, 32   -0.30274, -0.30234   0.34, 0.33      1.4162 both    0.0702, 0.0679   48.44, 48.47
+   ff_m40C_1v32  32, 32   -0.30454, -0.30361   -3.99, -3.87    1.8495 both    0.0813, 0.0819   stopped, 35.17
+   ============  =======  ===================  ==============  =============  ===============  ==============
+
+   The trim codes are the same, the offsets lie within 1 uV and the search's
+   raw offset and residual within 0.2 uV, cal_clocks is 45 and settling
+   moved by at most 0.1%. The step error is not within 1% of itself: it
+   moved by up to 0.0023 percentage points, 3.3% of its value at
+   ss_m40C_1v08, which is the size of reltol 1e-3 on the output, used before
+   and after. The integrator at ff_m40C_1v32 stopped at the old tolerances
+   with the new generator (1.25 us, node vdd), as the note on the
+   integrator's step says. Against the old generator at the old tolerances
+   (runs of commit cb85398) the trim codes are the same too, the offsets
+   within 1 uV, and the power 0.6 to 0.7% lower, the generator's own saving.
+
 Drawn OTA core
 --------------
 

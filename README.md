@@ -75,9 +75,8 @@ OTA's first-cut sizes from them.
 ## Results
 
 Every figure below comes from one `signoff run signoff/vetfold.toml`, in the
-CI run of commit 2acd747 in a fresh clone with an empty HOME (`.ci/run`,
-2026-12-26). Its circuit is that of commit b179de7, and the CI runs of both
-commits and of 6f1a334 gave the same figures. Each bench there simulates the drawn ota_core as extracted with
+CI run of commit 076b4b2 in a fresh clone with an empty HOME (`.ci/run`,
+2026-12-26). Each bench there simulates the drawn ota_core as extracted with
 its capacitance, its fingers merged into the schematic's devices, and every other block from its schematic with estimated wire
 loads. signoff labels these runs schematic, since not every block is
 extracted. The last column says extracted core for the benches that hold
@@ -94,27 +93,28 @@ its five samples.
 | cross_loop_gain | at most 0.8 | 0.401 | 0.607 | 0.254 | 0.289 | V/V | extracted core |
 | cm_phase_margin | at least 45 | 51.5 | 53.9 | 51.5 | 49.3 | deg | extracted core |
 | input_noise | at most 15 | 6.08 | 7.3 | 5.16 | 4.81 | nV/rtHz | extracted core |
-| settling | at most 60 | 46.5 | 59.0 | 49.0 | 35.3 | ns | extracted core |
-| offset_calibrated | at most 1 | 0.127 to 0.513 | 0.0353 to 0.537 | 0.104 to 0.417 | 0.0492 to 0.467 | mV | extracted core |
+| settling | at most 60 | 46.0 | 58.1 | 48.5 | 35.2 | ns | extracted core |
+| offset_calibrated | at most 1 | 0.0754 to 0.394 | 0.002 to 0.384 | 0.0284 to 0.333 | 0.165 to 0.567 | mV | extracted core |
 | calibration_clocks | at most 80 | 45 | 45 | 45 | 45 | clocks | extracted core |
-| offset_raw | reported | 0.169 to 0.627 | 0.128 to 0.579 | 0.151 to 0.729 | 0.185 to 0.738 | mV | extracted core |
-| power | at most 3 | 1.66 |  |  |  | mW | extracted core |
-| function | at most 1 | 0.0841 | 0.0954 | 0.077 | 0.0933 | % | extracted core |
-| function_long | at most 1 | 0.0547 |  |  |  | % | extracted core |
-| startup | at most 5 | 1.65 | 3.46 | 1.86 | 1.05 | us | extracted core |
+| offset_raw | reported | 0.0408 to 0.685 | 0.0563 to 0.626 | 0.253 to 0.646 | 0.00208 to 0.8 | mV | extracted core |
+| power | at most 3 | 1.65 |  |  |  | mW | extracted core |
+| function | at most 1 | 0.0699 | 0.09 | 0.0679 | 0.0819 | % | extracted core |
+| function_long | at most 1 | 0.0518 |  |  |  | % | extracted core |
+| startup | at most 5 | 1.75 | 3.65 | 1.85 | 1.15 | us | extracted core |
 | boot_on_resistance | at most 200 | 74.1 | 114.6 | 118.0 | 54.7 | Ohm | schematic |
 | switch_device_voltage | at most 1.65 | 1.48 | 1.4 | 1.45 | 1.58 | V | schematic |
 | cal_input_resistance | at most 1000 | 140.8 | 172.2 | 192.1 | 113.2 | Ohm | schematic |
 | cal_reset_resistance | at most 2000 | 59.4 | 87.6 | 84.2 | 45.3 | Ohm | schematic |
-| phase_non_overlap | at least 0.5 | 2.5 | 4.56 | 4.77 | 1.47 | ns | schematic |
-| early_phase_lead | at least 0.3 | 2.22 | 3.96 | 4.12 | 1.27 | ns | schematic |
-| transfer_phase_lead | at least 0.3 | 2.35 | 4.16 | 4.33 | 1.36 | ns | schematic |
+| phase_non_overlap | at least 0.5 | 0.921 | 1.42 | 1.27 | 0.622 | ns | schematic |
+| early_phase_lead | at least 0.3 | 0.729 | 1.11 | 0.94 | 0.492 | ns | schematic |
+| transfer_phase_lead | at least 0.3 | 0.862 | 1.32 | 1.15 | 0.58 | ns | schematic |
+| phase_node_transition | at most 0.5 | 0.247 | 0.327 | 0.278 | 0.185 | ns | schematic |
 | comparator_decides | at least 1 | 1 | 1 | 1 | 1 | 1 = both signs of 1 mV resolved | schematic |
 | comparator_delay | at most 10 | 0.524 | 0.993 | 1.77 | 0.318 | ns | schematic |
 | dac_dnl | at most 0.5 | 3.68e-05 | 9.33e-05 | 0.000393 | 1.58e-05 | LSB | schematic |
 | logic_calibration_clocks | exactly 45 | 45 | 45 | 45 | 45 | clocks | schematic |
 | cal_decision_after_rail | at least 4 | 4 | 4 | 4 | 4 | of 4 decisions | extracted core |
-| offset_full_scale_calibration | at most 1 |  |  | 0.303 |  | mV | extracted core |
+| offset_full_scale_calibration | at most 1 |  |  | 0.302 |  | mV | extracted core |
 
 dc_gain_stretch is a stretch row and gates nothing. The offsets are the
 integrator's mean step per cycle with zero input, over eight cycles, as a
@@ -126,9 +126,9 @@ the pending list.
 The extracted core keeps the margins that we sized in before drawing, 3 dB
 over the gain limit and 4 deg over both phase margin limits: at least 83.7 dB
 (ss_m40C_1v08), 61.5 deg of phase margin and 49.3 deg of common-mode phase
-margin (ff_m40C_1v32). Settling pays for them, 59.0 ns at ss_85C_1v08 against
-60 ns, where the first cut's schematic gave 53.2 ns. The early end of phi2
-added 1.5 ns of it (the Design notes say what moved).
+margin (ff_m40C_1v32). Settling pays for them, 58.1 ns at ss_85C_1v08 against
+60 ns, where the first cut's schematic gave 53.2 ns (the Design notes say what
+moved).
 
 ### Calibration
 
@@ -136,24 +136,29 @@ The search runs with trim_half high and drops it at the end, so it leaves at
 most half a step, one DAC unit, plus the comparator's share. A unit is the DAC
 unit current over gm_in, from `blk_dac` and `ota_ac` on the schematic: 0.36 mV
 at tt_27C_1v20, 0.44 mV at ss_85C_1v08, 0.32 mV at ss_m40C_1v08 and 0.30 mV at
-ff_m40C_1v32. `cal_decision` gives half a step 215, 276, 91 and 100 mV at
+ff_m40C_1v32. `cal_decision` gives half a step 215, 276, 92 and 100 mV at
 the strobe at those four corners, so the comparator's offset, estimated at 15 mV at 3 sigma
 for its input pair, refers to at most 0.05 mV at the input. Every calibrated
 offset should then lie within one unit plus 0.05 mV at its corner.
 
-Over the nominal run and its five samples, the calibrated offset lies
-within that bound in 17 of 24 runs. It does not in one sample at
-tt_27C_1v20 (0.51 mV against 0.41 mV), one at ss_85C_1v08 (0.54 against
-0.49 mV), two at ss_m40C_1v08 (up to 0.42 against 0.37 mV) and three at
-ff_m40C_1v32 (up to 0.47 against 0.35 mV). Every sample meets the 1 mV row. No search made a decision against
-the balance of its own trial slopes (`search_wrong_decisions` is 0 in all 24
-runs).
+The new phase generator's devices take mismatch draws too, so the samples
+are other draws than those of earlier CI runs. Over the nominal run and its
+five samples, the calibrated offset lies within that bound in 23 of 24 runs.
+It does not in sample 5 at ff_m40C_1v32, 0.57 mV against 0.35 mV, whose raw
+offset is the largest, 0.80 mV. Every sample meets the 1 mV row. No search
+made a decision against the balance of its own trial slopes
+(`search_wrong_decisions` is 0 in all 24 runs). Five draws a corner are thin
+evidence: a draw of 16 samples at ff_m40C_1v32 outside CI (`signoff sim
+signoff/vetfold.toml top --corner ff_m40C_1v32 --samples 16` on the CI run's
+circuit) ended at most 0.77 mV after calibration, from 1.63 mV raw, and 5 of
+its 17 runs lie beyond the bound above. A larger raw offset can leave more
+than 1 mV (review row R11), so the row stands on the pending list.
 
 The search's raw offset (`search_raw_mv`, from the slopes of its trials)
-sits beside the raw offset in operation (`offset_raw_signed_mv`). They now
-differ by at most 0.38 mV at tt_27C_1v20, 0.31 mV at ss_85C_1v08, 0.26 mV
-at ss_m40C_1v08 and 0.43 mV at ff_m40C_1v32, where the CI run of commit
-0a8330c gave up to 0.80 mV. Reruns of one sample with the mismatch of one
+sits beside the raw offset in operation (`offset_raw_signed_mv`). They
+differ by at most 0.27 mV at tt_27C_1v20, 0.20 mV at ss_85C_1v08, 0.18 mV
+at ss_m40C_1v08 and 0.42 mV at ff_m40C_1v32, and the search sees 0.5 to 0.9
+of the larger raw offsets, so the gap grows with the offset. Reruns of one sample with the mismatch of one
 part removed at a time put the gap in the drive devices of the transfer
 switches, which opened within the kick of the other phi2 switches, and not
 in the summing nodes' common mode in phi1 (at most 0.06 mV). The transfer
@@ -162,46 +167,41 @@ left stands on the pending list.
 
 ### Start-up and the crossings
 
-The output common mode reaches 10 mV of vcm_out 1.05 to 3.46 us after the
-supply ramp, slowest at ss_85C_1v08, where it settles 8.8 mV above vcm_out.
-The logic waits 50 clocks, 4.95 us after the ramp, before cal_en. The eight
-zero-input cycles of the raw offset begin 3.35 us after the ramp, so at
-ss_85C_1v08 the first of them still sees the common mode settling. That row
-is reported, with no limit. The early end of phi2 made start-up there 0.5 us
-slower than the run with the new tail bias copy alone (2.96 us, Design notes).
+The output common mode reaches 10 mV of vcm_out 1.15 to 3.65 us after the
+supply ramp, slowest at ss_85C_1v08, where it settles 8.0 mV above vcm_out,
+so its crossing of the band moves by tenths of a microsecond with small
+changes (Design notes). The logic waits 60 clocks, 5.95 us after the ramp,
+before cal_en. The eight zero-input cycles of the raw offset begin 4.35 us
+after the ramp, 0.7 us after the slowest start-up.
 
 The blocks' shortest benches also ran once, nominal, at the crossings of the
 ranges that the locked corners leave out (`make crossings`, which writes the
-Crossings table in `doc/crossings.rst`), on the circuit of commit 5294d81,
-the CI run's circuit, with ota_core extracted in the benches that hold it,
-though the table says schematic as `signoff sim` labels it. Every row holds
-there, among them a cross loop gain of 0.765 and a start-up common mode
-3.9 mV from vcm_out at ff 85 C 1.08 V, both of which missed before the tail
-bias copy got its own drain.
+Crossings table in `doc/crossings.rst`), on the CI run's circuit, with
+ota_core extracted in the benches that hold it, though the table says
+schematic as `signoff sim` labels it. Every row holds there, among them a
+cross loop gain of 0.765 at ff 85 C 1.08 V, which missed before the tail bias
+copy got its own drain, a gap of 0.62 ns at ff -40 C 1.32 V with slow
+passives, and start-up within 2.45 us.
 
 ### CI cost
 
-The CI run above took 338 CPU-minutes (336.5 user and 1.4 system, from
-`/usr/bin/time -v`) and 45 minutes on 8 cores, against the 200 CPU-minutes and
-30 minutes that CI must fit. The three largest benches, by the run time of
-their single-threaded ngspice runs, were `top` (24 runs, 266 minutes, the
-longest 12.5 minutes), `cal_decision` (4 runs, 21 minutes) and `integrator`
-(4 runs, 16 minutes). The same netlists took 321 CPU-minutes and 43 minutes
-in the CI run of commit 6f1a334, so runs vary by about 5%. Each top run simulates 13.4 us with about 410 PSP
-transistors, and 80% of its time goes to evaluating them. With the extracted
-core's fingers merged CI went from 631 to 366 CPU-minutes, and huge pages for
-ngspice's heap took it to 321 to 338 with the same figures. Wider tolerances, which
-would save up to half of each run, stopped some runs with a time step too
-small, at phase_gen's slowly ramping delay nodes. With ideal phases in their
-place the same decks took the wide tolerances without a stop, so a phase
-generator without slow delay ramps is the next lever. The budget is still missed and stands on the pending list with the
-levers we tried (Design notes). At the same CPU time a 2-core machine would
-take about 170 minutes, beyond CI's 120 (an estimate, not a run).
-Each bench's `minutes` bound is at least three times its longest run in this
-CI run.
+The CI run above took 91 CPU-minutes (5438.9 s user and 32.6 s system, from
+`/usr/bin/time -v`) and 12 minutes 45 seconds on 8 cores, with nothing else
+running, against the 200 CPU-minutes and 30 minutes that CI must fit. The
+three largest benches, by the run time of their single-threaded ngspice runs
+from the run folders' file times, were `top` (24 runs, 68 minutes, the longest
+3.1 minutes), `cal_decision` (4 runs, 6.1 minutes) and `integrator` (4 runs,
+4.5 minutes). The phase generator's delays no longer ramp slowly, so the
+benches with the logic run at ngspice's own trtol of 7 with a largest step of
+2 ns, and the integrator at reltol 1e-3, which took a top run from about 6 to
+about 3 CPU-minutes with the same trim codes and offsets within 2 uV (Design
+notes). A machine of 2 cores would need about 46 minutes for the same CPU
+time, or about 75 at the 1.6 times that earlier CI runs of the same netlists
+took on a busier machine (an estimate, not a run). Each bench's `minutes`
+bound is at least three times its longest run in this CI run.
 
 The plot below is the nominal run at tt_27C_1v20 with the extracted core, from
-`make top` on the circuit of commit 5294d81, the CI run's circuit: the
+`make top` on the CI run's circuit: the
 outputs, the input (full scale through the calibration, shaded), and the
 trim code of the search.
 
@@ -273,8 +273,10 @@ make, and Python 3 with pytest, numpy, matplotlib and gdstk. The layout
 script runs in the Python that carries KLayout's module (`$PYTHON_EXE`), with
 gdstk installed there too.
 
-The whole circuit at typical, power-up, calibration and integration, with a
-plot of the outputs and the trim code in `doc/top_tt.png`:
+The whole circuit at typical, power-up, calibration and integration, the
+nominal run alone, with a plot of the outputs and the trim code in
+`doc/top_tt.png`. On a new machine it first installs the Python packages
+(`make deps`, which `.ci/run` takes too):
 
     make top
 
@@ -284,7 +286,8 @@ the project's tests:
 
     make check
 
-`.ci/run` installs the packages and runs `make check`, then prints
+`.ci/run` installs the packages (`make` and `patch` from Debian, then `make
+deps`) and runs `make check`, then prints
 `signoff/pending`. The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict
 is SIGNOFF OPEN. Its time and cost are under CI cost above.
