@@ -528,25 +528,26 @@ Phase generator nodes ramping over 1 to 3 ns (``blk_phase``)
    rawfile and prints the slowest 10-90% transition, judged by our own row
    phase_node_transition (at most 0.5 ns). Runs of ``signoff sim
    signoff/vetfold.toml blk_phase`` at the four corners, schematic, before
-   (commit cb85398, with the new bench) and after:
+   (commit cb85398, with the new bench) and after, in each cell:
 
    ================  ===============  ===============  ===============  ===============
    Corner            slowest (ns)     gap (ns)         phi1e lead (ns)  phi2e lead (ns)
    ================  ===============  ===============  ===============  ===============
-   tt_27C_1v20       1.79 to 0.25     2.50 to 0.92     2.22 to 0.73     2.35 to 0.86
-   ss_85C_1v08       3.00 to 0.33     4.56 to 1.42     3.96 to 1.11     4.16 to 1.32
-   ss_m40C_1v08      2.80 to 0.28     4.77 to 1.27     4.12 to 0.94     4.33 to 1.15
-   ff_m40C_1v32      1.04 to 0.19     1.47 to 0.62     1.27 to 0.49     1.36 to 0.58
+   tt_27C_1v20       1.79, 0.25       2.50, 0.92       2.22, 0.73       2.35, 0.86
+   ss_85C_1v08       3.00, 0.33       4.56, 1.42       3.96, 1.11       4.16, 1.32
+   ss_m40C_1v08      2.80, 0.28       4.77, 1.27       4.12, 0.94       4.33, 1.15
+   ff_m40C_1v32      1.04, 0.19       1.47, 0.62       1.27, 0.49       1.36, 0.58
    ================  ===============  ===============  ===============  ===============
 
-   The generator's supply power fell from 14.7 to 20.0 uW to 5.7 to 8.8 uW.
+   The generator's supply power is 5.7 to 8.8 uW over the corners, where it
+   was 14.7 to 20.0 uW.
    Four nets, the NAND stacks' inner nodes, never swing from 10 to 90% and
    the script passes over them by name. The generator has 24 more
    transistors than before.
 
 Runs stopped at phase edges at wider tolerances, with the new generator too (``top``)
    We reran the tolerance screen on top decks with the new generator:
-   nominal, sample 1 and, from setting I on, sample 2 at each corner, made
+   nominal, sample 1 and, in the rows of 12 runs, sample 2 at each corner, made
    by ``signoff sim`` on commit cb85398 with the new phase_gen (extracted
    core, every other block schematic), over their first 3.5 us with eight
    runs at once. CPU-seconds are the mean over the runs that went through.
@@ -629,7 +630,9 @@ Raw offset cycles read while start-up settled (``top``, ``startup``)
 CI of 91 CPU-minutes with the new phase generator (``signoff run``, CI run of commit 076b4b2)
    With the new generator and the tolerances above, CI in a fresh clone with
    an empty HOME took 91 CPU-minutes and 12 minutes 45 seconds on 8 cores,
-   every run went through, and the top runs took 68 of them (README). The
+   every run went through, and the top runs took 68 of them. The CI run of
+   commit 32ecdc9, with the same netlists and figures, took 97 CPU-minutes
+   and 13 minutes 33 seconds (README). The
    nominal runs of ``top`` and ``integrator`` at the four corners ran again
    on the same netlists at the tolerances that CI had before (trtol 1,
    1 ns and reltol 1e-4 for the integrator), by ``signoff sim

@@ -75,8 +75,9 @@ OTA's first-cut sizes from them.
 ## Results
 
 Every figure below comes from one `signoff run signoff/vetfold.toml`, in the
-CI run of commit 076b4b2 in a fresh clone with an empty HOME (`.ci/run`,
-2026-12-26). Each bench there simulates the drawn ota_core as extracted with
+CI run of commit 32ecdc9 in a fresh clone with an empty HOME (`.ci/run`,
+2026-12-26). The CI run of commit 076b4b2, whose netlists are the same, gave
+the same figures. Each bench there simulates the drawn ota_core as extracted with
 its capacitance, its fingers merged into the schematic's devices, and every other block from its schematic with estimated wire
 loads. signoff labels these runs schematic, since not every block is
 extracted. The last column says extracted core for the benches that hold
@@ -185,18 +186,19 @@ passives, and start-up within 2.45 us.
 
 ### CI cost
 
-The CI run above took 91 CPU-minutes (5438.9 s user and 32.6 s system, from
-`/usr/bin/time -v`) and 12 minutes 45 seconds on 8 cores, with nothing else
-running, against the 200 CPU-minutes and 30 minutes that CI must fit. The
-three largest benches, by the run time of their single-threaded ngspice runs
-from the run folders' file times, were `top` (24 runs, 68 minutes, the longest
-3.1 minutes), `cal_decision` (4 runs, 6.1 minutes) and `integrator` (4 runs,
-4.5 minutes). The phase generator's delays no longer ramp slowly, so the
-benches with the logic run at ngspice's own trtol of 7 with a largest step of
-2 ns, and the integrator at reltol 1e-3, which took a top run from about 6 to
-about 3 CPU-minutes with the same trim codes and offsets within 2 uV (Design
-notes). A machine of 2 cores would need about 46 minutes for the same CPU
-time, or about 75 at the 1.6 times that earlier CI runs of the same netlists
+The CI run above took 97 CPU-minutes (5764.0 s user and 35.5 s system, from
+`/usr/bin/time -v`) and 13 minutes 33 seconds on 8 cores, with nothing else
+running, against the 200 CPU-minutes and 30 minutes that CI must fit (91
+CPU-minutes and 12 minutes 45 seconds in that of commit 076b4b2). The three
+largest benches, by the run time of their single-threaded ngspice runs from
+the run folders' file times, were `top` (24 runs, 70 minutes, the longest 3.2
+minutes), `cal_decision` (4 runs, 7.0 minutes) and `integrator` (4 runs, 5.3
+minutes). The phase generator's delays no longer ramp slowly, so the benches
+with the logic run at ngspice's own trtol of 7 with a largest step of 2 ns,
+and the integrator at reltol 1e-3, which took a top run from about 6 to about
+3 CPU-minutes with the same trim codes and offsets within 2 uV (Design
+notes). A machine of 2 cores would need about 49 minutes for the same CPU
+time, or about 78 at the 1.6 times that earlier CI runs of the same netlists
 took on a busier machine (an estimate, not a run). Each bench's `minutes`
 bound is at least three times its longest run in this CI run.
 
