@@ -521,9 +521,9 @@ Phase generator nodes ramping over 1 to 3 ns (``blk_phase``)
    at ff_m40C_1v32 and 3.00 ns at ss_85C_1v08, and the gaps were 1.47 ns
    (ff_m40C_1v32) to 4.77 ns (ss_m40C_1v08) against the row's 0.5 ns, time
    that the transfer phase lost. Every delay is now a kit delay gate,
-   dlygate4sd1 for the gap and two dlygate4sd3 for the lead, each four
-   inverters on their own small nodes, sized from ``sizing/delay.py``'s
-   tables (which now hold both cells). ``scripts/transitions.py`` reads every
+   dlygate4sd1 for the gap and two dlygate4sd3 for the early phases' lead,
+   each four inverters on their own small nodes, sized from
+   ``sizing/delay.py``'s tables (which now hold both cells). ``scripts/transitions.py`` reads every
    net of the generator, its kit cells' inner nets included, from the bench's
    rawfile and prints the slowest 10-90% transition, judged by our own row
    phase_node_transition (at most 0.5 ns). Runs of ``signoff sim
