@@ -611,13 +611,18 @@ Integrator settling read 44 ns at ff_m40C_1v32 with a 2 ns step (``integrator``)
    at 1.25 us (node vdd), and at reltol 1e-3 with gmin 1e-10 it stopped at
    4.85 us. At reltol 1e-3 it went through at the four corners with 46.0,
    58.1, 48.5 and 35.2 ns (tt_27C_1v20, ss_85C_1v08, ss_m40C_1v08,
-   ff_m40C_1v32; decks of commit cb85398 with the new generator), each
-   within 0.5 ns of the CI run of commit 2acd747 or below it.
+   ff_m40C_1v32), each within 0.5 ns of the CI run of commit 2acd747 or
+   below it. These are ngspice runs of decks that ``signoff sim`` wrote on
+   commit cb85398 with the new generator, extracted core and every other
+   block schematic.
 
 Raw offset cycles read while start-up settled (``top``, ``startup``)
    The eight zero-input cycles of the raw offset began 3.35 us after the
    supply ramp, and start-up at ss_85C_1v08 took 3.45 us with the new
-   generator and 3.65 us at the new tolerances. There the common mode
+   generator at the old tolerances (``signoff sim signoff/vetfold.toml
+   startup --corner ss_85C_1v08`` on commit cb85398 with the new generator)
+   and 3.65 us at the new ones (CI run of commit 32ecdc9), both with the
+   extracted core and every other block schematic. There the common mode
    settles 8.0 mV above vcm_out, inside the 10 mV band by little, and lies
    between 9.3 and 10.4 mV from 3.0 to 4.0 us, so a small change moves the
    crossing of the band by tenths of a microsecond. The logic now waits 60
