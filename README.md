@@ -151,7 +151,7 @@ made a decision against the balance of its own trial slopes
 (`search_wrong_decisions` is 0 in all 24 runs). Five draws a corner are thin
 evidence: a draw of 16 samples at ff_m40C_1v32 outside CI (`signoff sim
 signoff/vetfold.toml top --corner ff_m40C_1v32 --samples 16` on the CI run's
-circuit) ended at most 0.77 mV after calibration, from 1.63 mV raw, and 5 of
+circuit, extracted core) ended at most 0.77 mV after calibration, from 1.63 mV raw, and 5 of
 its 17 runs lie beyond the bound above. A larger raw offset can leave more
 than 1 mV (review row R11), so the row stands on the pending list.
 
