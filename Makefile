@@ -10,7 +10,7 @@ RTL = rtl/vetfold_cal.sv
 COSIM_TOP = rtl/vetfold_cal_cosim.sv
 IVERILOG_FLAGS = -g2012 -Wall -Wno-timescale
 
-.PHONY: all deps rtl gds extracted rule-check layout-picture test check top crossings clean
+.PHONY: all deps rtl gds extracted rule-check layout-picture test check top crossings offset-draw clean
 
 all: rtl
 
@@ -43,10 +43,12 @@ gds: deps
 
 # The core as Magic extracts it, one device a finger, which signoff/ota_core.toml
 # judges, and the same netlist with its fingers merged into the schematic's
-# devices, which the benches of the whole circuit simulate.
+# devices and named as the schematic names them, which the benches of the
+# whole circuit simulate (cal_range reaches the input pair and T5 by name).
 extracted: gds
 	signoff extract signoff/ota_core.toml ota_core
-	$(PYTHON) scripts/merge_fingers.py build/extracted/ota_core.spice build/extracted/ota_core_merged.spice
+	$(PYTHON) scripts/merge_fingers.py build/extracted/ota_core.spice build/extracted/ota_core_merged.spice \
+		--names spice/ota_core.spice
 
 # our own LU.b and wide-metal spacing measure on the drawn core
 rule-check: gds
@@ -72,6 +74,17 @@ CROSSING_JOBS ?= 2
 crossings: rtl extracted
 	$(PYTHON) scripts/crossings.py run --out build/crossings --jobs $(CROSSING_JOBS)
 	$(PYTHON) scripts/crossings.py table --out build/crossings --output doc/crossings.rst
+
+# 30 mismatch samples at ff -40 C 1.32 V, outside CI, and their table
+# Our own draw, apart from the five of CI (seeds 1 to 5) and from the draw of
+# seed 2612 on which the bottom-plate fix was found (Design notes).
+OFFSET_DRAW_SEED = 2701
+offset-draw: deps rtl extracted
+	signoff sim signoff/vetfold.toml top --corner ff_m40C_1v32 --samples 30 \
+		--seed $(OFFSET_DRAW_SEED) --out build/offset_draw
+	$(PYTHON) scripts/offset_table.py table --runs build/offset_draw/spec/top \
+		--output doc/offset_draw.rst \
+		--title "Offsets of 30 samples at ff_m40C_1v32, seed $(OFFSET_DRAW_SEED)"
 
 # everything that CI runs: build, signoff of both configurations and the tests
 # Every step runs even when one before it fails, so that CI shows them all.

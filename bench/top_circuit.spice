@@ -15,6 +15,10 @@
 * supply, ramped while rst_n is low
 vsupply vdd_src 0 pwl(0 0 1u {vdd})
 rsupply vdd_src vdd 0.1
+* On-chip decoupling of the stage's supply. With the 0.1 Ohm source alone
+* every switching current moved vdd, and runs stopped with a time step too
+* small at node vdd (Design notes).
+cdec vdd 0 100p
 vground vss 0 0
 
 * 20 uA reference into ibias

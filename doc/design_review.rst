@@ -185,18 +185,13 @@ corner unless the row says otherwise.
      - The search's own residual differed from the offset measured in
        operation by 0.2 to 0.5 mV in the samples.
      - medium
-     - Partly fixed. The gap lies between the raw offsets, before any trim.
-       Reruns of one sample with the mismatch of one part removed at a time
-       put it in the transfer switches' drive devices, which opened together
-       with the phi2 switches' kick. The summing nodes' common mode in phi1
-       gave 0.06 mV at most. The transfer switches now open on phi2e_b, an
-       early end of phi2. Up to 0.27 mV is left over five samples at
-       typical and 0.42 mV at ff_m40C_1v32 (CI run of commit 076b4b2),
-       and the row stands on the pending list with the three fixes tried,
-       the third a discharge device of four times the area, which moved the
-       gaps by at most 0.05 mV (Design notes).
+     - The gap lay in switches whose charge reaches Ci in operation and never
+       reaches the OTA during the search (R11). What is left is the search's
+       view of the 2 um common-mode switches and the transfer switches, and
+       stands on the pending list with its figures from the CI run.
      - ``top.search_raw_mv`` beside ``top.offset_raw_signed_mv`` at every
-       corner and sample, ``blk_phase.phi2e_lead_ns`` (transfer_phase_lead)
+       corner and sample, the README's line of the one against the other,
+       ``blk_phase.phi2e_lead_ns`` (transfer_phase_lead)
    * - R9
      - CI took 203 to 338 CPU-minutes on 8 cores, so a machine of 2 cores
        could not finish it within 120 minutes.
@@ -221,13 +216,19 @@ corner unless the row says otherwise.
    * - R11
      - A draw of eight samples with 3.20 mV of raw offset at ff_m40C_1v32
        ended at 1.04 mV after calibration, over the 1 mV row, while CI's
-       five draws stay under 0.75 mV raw. The search sees 0.73 of the raw
-       offset of operation.
+       five draws stay under 0.75 mV raw. A draw of 16 (seed 2612) ended at
+       0.97 mV, and its per-part screen put 0.45 mV of that sample's 0.68 mV
+       gap in the bottom-plate switches and 0.23 mV in the transfer switches.
+       No part of the OTA carried more than 0.04 mV.
      - high
-     - Open, for the calibration across the trim range. It stands on the
-       pending list.
-     - ``offset_calibrated`` over 5 samples a corner, and a larger draw
-       outside CI
+     - One switch of five fingers shorts the bottom plates and 2 um switches
+       hold their common mode. The same draw's gap went from 0.243 to
+       0.175 mV rms and its worst calibrated offset from 0.969 to 0.546 mV.
+       The transfer switches' length term is left (0.05 mV a nanometre), and
+       three ways of taking it out are recorded (Design notes).
+     - ``cal_range`` at ff_m40C_1v32 (``cal_range_switch`` pending),
+       ``offset_calibrated`` over 5 samples a corner, ``make offset-draw``
+       (30 samples, seed 2701, whose table is ``doc/offset_draw.rst``)
    * - R12
      - The eight zero-input cycles of the raw offset began at 3.35 us while
        start-up at ss_85C_1v08 took 3.46 us.
@@ -244,6 +245,57 @@ corner unless the row says otherwise.
      - ``make top`` runs the nominal run alone (``--samples 0``), and ``make
        deps``, which both it and ``.ci/run`` take, installs the packages.
      - ``.ci/run`` in a fresh clone, ``make top`` from a fresh clone
+
+Review of the plan for calibration across the trim range
+--------------------------------------------------------
+
+The plan for the calibration across the trim range was reviewed before the
+work began. Each finding below gives what we did with it and the run that
+shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - Id
+     - Finding
+     - Severity
+     - Our answer and run
+   * - C1
+     - A weighting of the VA path alone cannot give the measured gap: much
+       of it does not scale with the offset, and the transfer switches that
+       carry it are open through calibration.
+     - high
+     - The per-part screen came first. It found no part of the OTA weighed
+       wrong by more than 0.04 mV and the whole gap in the bottom-plate and
+       transfer switches. The bottom-plate term was fixed at its source, the
+       transfer switches' term is left after three recorded ways (R11, Design
+       notes, runs of sample 11 of seed 2612 and CI's sample 3).
+   * - C2
+     - The kit's MOS wrapper takes no delvto on the instance line, so an
+       offset placed there is lost and the row would pass on nothing.
+     - high
+     - ``cal_range`` sets delvto with ``alter`` on the PSP instance inside
+       the wrapper, the merged core names its devices as the schematic does,
+       and ``cal_range_raw`` fails a case below half its target.
+   * - C3
+     - Cases in T2a or the output branch need volts of delvto to reach the
+       input, and the input pair is immune to any weighting.
+     - high
+     - The cases are the input pair at +3 and -15 mV, T5 at +3 mV (7.3 mV of
+       delvto from gm5 / gm_in), and one transfer switch at -0.5 mV, set by
+       its length, since its threshold reaches the input by 1 uV a mV.
+   * - C4
+     - At -15 mV a 0.5 mV limit allows only about 1% of gain error, twenty
+       times tighter than the specification needs.
+     - medium
+     - 0.5 mV up to 3 mV, 1 mV at -15 mV (``cal_range_calibrated``).
+   * - C5
+     - Longer fine trials alone fail in a binary search, and an early
+       equaliser release brings R3 back.
+     - high
+     - Neither was used. The screen found no weighting term, so the
+       sequence is unchanged (45 clocks, ``logic_calibration_clocks``).
 
 Review of the shorter search
 ----------------------------

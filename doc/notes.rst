@@ -664,6 +664,146 @@ CI of 91 CPU-minutes with the new phase generator (``signoff run``, CI run of co
    (runs of commit cb85398) the trim codes are the same too, the offsets
    within 1 uV, and the power 0.6 to 0.7% lower, the generator's own saving.
 
+Search and operation 0.68 mV apart in a draw at ff_m40C_1v32 (``top``)
+   A draw of 16 samples at ff_m40C_1v32 (``signoff sim signoff/vetfold.toml
+   top --corner ff_m40C_1v32 --samples 16 --seed 2612`` on commit 50abff0,
+   extracted core, every other block schematic) had raw offsets up to
+   2.84 mV and ended at most 0.97 mV after calibration, in sample 11 (seed
+   26120011), whose search read -1.140 mV against -1.822 mV in operation.
+   We reran its deck with ngspice, outside the project, with the mismatch
+   of one part removed at a time by ``alter`` of each device's delvto,
+   factuo, w and l to their nominal values, so that every other device keeps
+   its draw. Search and in operation in mV, and the share of the gap that
+   each part carries:
+
+   =========================================================  =======  ============  =======  ========
+   Sample 11 with no mismatch in                              search   in operation  gap      carried
+   =========================================================  =======  ============  =======  ========
+   nothing (as drawn)                                         -1.140   -1.822        +0.682
+   every device                                               +0.002   -0.000        +0.002   +0.680
+   the bottom-plate switch cells                              -1.140   -1.374        +0.234   +0.448
+   their main devices alone                                   -1.140   -1.515        +0.375   +0.307
+   the transfer switch cells                                  -1.140   -1.590        +0.450   +0.232
+   their main devices alone                                   -1.140   -1.568        +0.428   +0.254
+   the input pair                                             -0.612   -1.294        +0.683   -0.001
+   T5                                                         -0.892   -1.567        +0.675   +0.007
+   T6                                                         -0.780   -1.460        +0.680   +0.002
+   T7                                                         -1.128   -1.810        +0.682   0.000
+   the DAC                                                    -1.123   -1.846        +0.723   -0.041
+   the bias                                                   -1.119   -1.819        +0.701   -0.019
+   =========================================================  =======  ============  =======  ========
+
+   T8, T2a, T2b, T4, T3, T1, T0, the VA equaliser, the input switches, the
+   transfer gate, the input short, the comparator, the CMFB, the phase
+   generator and the logic's buffers each moved the gap by at most 0.004 mV.
+   So a trial weighs every part of the OTA as the integrator does, T5 the
+   least right at 0.97 of its share, and the gap lies in the switches whose
+   charge reaches Ci in operation and never reaches the OTA during the search.
+   The bottom plate's drive (Xdis2 0.077, Xpg1 0.026, Xdis1 0.018 mV) carried
+   the rest of its share. CI's sample 3 at tt_27C_1v20 (seed 3, the same
+   commit) read +0.212 mV against +0.424 mV. Without the bottom-plate cells'
+   mismatch the gap went from -0.212 to +0.094 mV, without the transfer
+   switch cells' to -0.353 mV, so there the two switch terms had opposite
+   signs, -0.306 and +0.141 mV.
+
+   No trial of the search can see such a term. A switch's charge enters the
+   integrator once a cycle, while during a trial the input short holds the
+   summing nodes at vcm_in through 0.9 kOhm, so a charge packet q reaches the
+   OTA as an input of q R over the 200 ns cycle, where the integrator makes
+   it q / Cs. The trial weighs it R Cs / T = 0.0045 of what operation does.
+   We took the terms out at their source.
+
+Bottom-plate switches' own mismatch, up to 0.45 mV (``integrator``)
+   Each bottom-plate switch of 16 um connected its plate of Cs to vcm_in and
+   left a share of its channel charge on the plate as phi1e fell. Its own
+   threshold and length and its drive set the share, and in phi2 the charge
+   went into Ci. One boot_ref_switch of 16 um now shorts the two bottom
+   plates, so its charge splits evenly between them, and two boot_switch of
+   2 um hold their common mode at vcm_in. boot_switch takes w and ng for
+   this. At 1 um the small switch's gate reached 1.646 V from its source at
+   ff_m40C_1v32 (``blk_switch_stress``, which now holds a 2 um switch too) and
+   at 2 um 1.568 V, against the row's 1.65 V. With this change alone the
+   16-sample draw above (same seed, same draws) gave the gaps and calibrated
+   offsets of the second row of the table in the next note. The short then
+   had four fingers and has five now (next note).
+
+Transfer switches' length, 0.05 mV a nanometre (``integrator``)
+   After the bottom-plate fix sample 11 still read +0.266 mV apart, and
+   removing the length mismatch of the two transfer switches' main devices
+   took 0.254 mV of it, their threshold 0.003 and their factuo 0.003 mV. On
+   the nominal circuit at ff_m40C_1v32, 4 nm more length on one transfer
+   switch moved the raw offset by -0.204 mV, as ``alter`` and as an edited
+   netlist alike, 3% more width by -0.437 mV, and 25 mV of threshold by
+   +0.023 mV. A transfer switch opens with its Cs side held by the
+   input-side switch, so the share of its charge that goes to Cs, which the
+   bottom plate then resets, is lost from the summing node each cycle, and
+   the switch's own length sets it. By the width's effect that share is
+   about 15 fC a side. The kit's length mismatch of 2 nm a device is 1.5% of
+   0.13 um.
+
+   Three ways were tried, each on the bottom-plate fix, by runs of the same
+   decks edited outside the project:
+
+   1. The input-side switches open on phi2e and the transfer switches on
+      phi2, so the Cs side floats and each transfer switch returns its charge
+      to its summing node. The input-side switches' own charge then went into
+      Ci: the gaps of samples 11, 5 and 3 were -0.81, +1.35 and -0.61 mV.
+   2. As 1, with one switch across the input plates and 2 um switches for
+      their common mode: -0.47, +0.24 and -0.31 mV, with the 2 um switches
+      carrying -0.23 mV of sample 11. Their common mode needs no switch, as
+      the input's common mode is left on the plates from phi1. Without them
+      eight runs gave 0.141 mV rms, with a raw offset of +0.101 mV in the
+      nominal run that the search did not see, also with the schematic core.
+   3. As 2 with five fingers on both shorts. With four the kit gives the
+      switch's drain and source different junctions, so the two plates took
+      unequal shares of its charge. The nominal run then read -0.004 mV,
+      10 nm more length on one transfer switch moved the raw offset by
+      -0.062 mV, and the gap came to 0.125 mV rms and 0.263 mV at worst over
+      16 runs of the draw.
+
+   We did not keep the third. Known offsets of ``cal_range`` at
+   ff_m40C_1v32 showed why: with it, +15.27 mV in the input pair ended at
+   -1.216 mV after calibration, over the 1 mV row, where the search itself
+   left -0.273 mV. In operation its trim was worth 1.089 of what the search
+   took it for, against 1.024 with the bottom-plate fix alone, where the
+   same case left +0.059 mV from -15.46 mV and +3.08 mV left -0.268 mV. An
+   offset of the input pair kept its weight of 1.03 in both. The summing
+   nodes' common mode moved by 10 mV only, and we did not find the cause.
+   One of its 17 runs also stopped with a time step too small during
+   calibration, with a largest step of 2 ns and of 1 ns alike, and went
+   through at xtrtol 5. The circuit keeps the bottom-plate fix alone, with
+   five fingers on its short, and the transfer switches' length term stands
+   on the pending list. Over the draw of seed 2612, the search less the
+   operation and the calibrated offset, in mV:
+
+   ========================================  ========  =========  ==============  ================
+   Circuit                                   gap rms   worst gap  calibrated rms  worst calibrated
+   ========================================  ========  =========  ==============  ================
+   commit 50abff0                            0.243     0.682      0.306           0.969
+   shorted bottom plates, four fingers       0.175     0.349      0.202           0.546
+   third way above, not kept                 0.125     0.263      0.262           0.479
+   ========================================  ========  =========  ==============  ================
+
+   The first two rows are the same 17 draws. The third circuit has one
+   switch cell fewer ahead of the later devices, so its 16 samples are other
+   draws, and its sample 12 stopped. The calibrated rms is mostly the
+   search's step: the last level lies within one DAC unit, 0.30 mV here, of
+   the offset that the search sees.
+
+Known offsets across the trim range (``cal_range``)
+   ``cal_range`` calibrates the whole circuit with its logic at ff_m40C_1v32,
+   one case a run. A case sets one device's delvto with ``alter`` on the PSP
+   instance inside the kit's wrapper, which ``scripts/merge_fingers.py`` now
+   names as the schematic does (XTinp, XT5p), and writes its target and bound
+   beside vod. A delvto on XTinp reaches the input 1 for 1 with the other
+   sign. T5's reaches it through its share of the splitter current,
+   gm5 / gm_in = 0.41 at ff_m40C_1v32 (gm/ID 15 at 175 uA against gm_in of
+   6.37 mS), so 7.3 mV gives 3 mV. A transfer switch's threshold reaches it
+   by 1 uV a mV only (25 mV gave +0.023 mV), so case 4 sets its length, 10 nm
+   more for about -0.5 mV, of the sign of the search's own residual at this
+   corner (-0.31 mV in the nominal run). No trial sees that case (first note
+   above), and its row stands on the pending list.
+
 Drawn OTA core
 --------------
 

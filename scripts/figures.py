@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the top, integrator and startup benches, read from their wrdata files."""
+"""Figures of the top, cal_range, integrator and startup benches, read from their wrdata files."""
 
 import argparse
 import math
@@ -104,17 +104,19 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}")
 
 
-# top and top_long
+# top, top_long and cal_range
 
-def top(args):
-    table = load(args.file, ["time", "vod", "vid", "cal_en", "cal_done", "phi1", "phi2"])
+def offset_cycles(table, args):
+    """Raw steps, calibrated steps, the later cycles and a reader of each cycle's input.
+
+    Cycles end at phi2's falling edges, vod held on the row before each edge.
+    """
     time = table["time"]
     t_en = first_rise(table, "cal_en")
     t_done = first_rise(table, "cal_done")
     if t_done <= t_en:
         raise FigureError("cal_done rises before cal_en")
 
-    # vod is held on the row just before each phi2 falling edge
     transfers = crossings(time, table["phi2"], half_level(table, "phi2"), rising=False)
     samplings = crossings(time, table["phi1"], half_level(table, "phi1"), rising=False)
     ends = [t for _, t in transfers]
@@ -133,6 +135,7 @@ def top(args):
         raise FigureError(f"{len(before)} complete cycles before cal_en, {OFFSET_CYCLES} needed")
     if len(after) < OFFSET_CYCLES:
         raise FigureError(f"{len(after)} complete cycles after cal_done, {OFFSET_CYCLES} needed")
+
     # Cs equals Ci, so the ideal step is vid sampled at the end of phi1
     # The switches kick vid in the last nanosecond before the edge, so it is
     # read --lead-ns earlier.
@@ -148,9 +151,15 @@ def top(args):
             raise FigureError(f"the input is not zero in the offset cycle ending at {cycle['end']:.6g} s")
     raw = before[-OFFSET_CYCLES:]
     calibrated = [cycle["step"] for cycle in after[:OFFSET_CYCLES]]
+    return raw, calibrated, after[OFFSET_CYCLES:], sampled_input
+
+
+def top(args):
+    table = load(args.file, ["time", "vod", "vid", "cal_en", "cal_done", "phi1", "phi2"])
+    raw, calibrated, later, sampled_input = offset_cycles(table, args)
 
     errors = []
-    for cycle in after[OFFSET_CYCLES:]:
+    for cycle in later:
         vid = sampled_input(cycle)
         if abs(vid) > args.zero_level:
             errors.append(cycle["step"] - vid)
@@ -165,6 +174,33 @@ def top(args):
         "step_error_pct": max(abs(error) for error in errors) / args.full_scale * 100,
         "cycles_used": len(raw) + len(calibrated) + len(errors),
         "signal_cycles": len(errors),
+    })
+
+
+def constant_column(table, column):
+    values = table[column]
+    if np.ptp(values) > 1e-9 * max(1.0, np.max(np.abs(values))):
+        raise FigureError(f"{column} is not constant over the record")
+    return float(values[0])
+
+
+def cal_range(args):
+    table = load(args.file, ["time", "vod", "vid", "cal_en", "cal_done", "phi1", "phi2",
+                             "target_mv", "bound_mv"])
+    target = constant_column(table, "target_mv")
+    bound = constant_column(table, "bound_mv")
+    if target == 0 or bound <= 0:
+        raise FigureError(f"target_mv {target:g} and bound_mv {bound:g}: a case needs a target and a positive bound")
+    raw, calibrated, _, _ = offset_cycles(table, args)
+    raw_mv = np.mean(raw) * 1e3
+    calibrated_mv = np.mean(calibrated) * 1e3
+    print_figures({
+        "case_target_mv": target,
+        "case_bound_mv": bound,
+        "case_raw_mv": raw_mv,
+        "case_calibrated_mv": calibrated_mv,
+        "raw_of_target": raw_mv / target,
+        "calibrated_of_bound": abs(calibrated_mv) / bound,
     })
 
 
@@ -388,6 +424,23 @@ def main(argv=None):
     top_parser.add_argument("--lead-ns", type=float, default=1.0,
                             help="vid is read on the last row this long before each phi1 falling edge, ns (default 1)")
     top_parser.set_defaults(run=top)
+
+    range_parser = commands.add_parser(
+        "cal_range", help="one case of known offset before and after calibration (cal_range)",
+        description="The offset cycles of top, without signal cycles. The file also holds the "
+                    "case's target_mv and bound_mv as constant columns. case_raw_mv and "
+                    "case_calibrated_mv are the signed mean steps before cal_en and after "
+                    "cal_done, raw_of_target is case_raw_mv / target_mv (below 0 for the wrong "
+                    "sign) and calibrated_of_bound is |case_calibrated_mv| / bound_mv.")
+    range_parser.add_argument("--file", default="cal_range.txt",
+                              help="wrdata file, relative to $SIGNOFF_DIR (default cal_range.txt)")
+    range_parser.add_argument("--zero-level", type=float, default=5e-3,
+                              help="largest |vid| of a zero-input cycle, V (default 5e-3)")
+    range_parser.add_argument("--release-ns", type=float, default=100.0,
+                              help="least time from cal_done to the first calibrated cycle, ns (default 100)")
+    range_parser.add_argument("--lead-ns", type=float, default=1.0,
+                              help="vid is read on the last row this long before each phi1 falling edge, ns (default 1)")
+    range_parser.set_defaults(run=cal_range)
 
     search_parser = commands.add_parser(
         "search", help="offset that the calibration search itself sees (top, top_long)",

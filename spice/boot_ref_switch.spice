@@ -3,11 +3,13 @@
 * capacitor charged from either side pulled the summing common mode down by
 * about 0.15 V. The bottom plate goes to ref (vcm_in) instead, which holds the
 * gate at vcm_in plus vdd, enough as both sides stay near vcm_in.
-.subckt boot_ref_switch vdd vss a b ref on on_b
+* ng sets the fingers of the main switch. An odd count gives a and b the same
+* junctions, for a switch between two matched nodes.
+.subckt boot_ref_switch vdd vss a b ref on on_b ng=4
 
 * main switch
 * 1.5 kOhm um at vgs 0.95, ss -40 C, rising to 1.8 kOhm um at 1.04 V from body effect
-Xsw a gate b vss sg13_lv_nmos w=16u l=0.13u ng=4
+Xsw a gate b vss sg13_lv_nmos w=16u l=0.13u ng={ng}
 
 * bootstrap capacitor, charged to vdd while off
 * 0.3 pF against about 30 fF on the gate, so VGS stays near 0.9 vdd

@@ -29,9 +29,14 @@ xs_cm_p vdd vss vin_cm csp_in phi2 phi2_b boot_switch
 xs_cm_n vdd vss vin_cm csn_in phi2 phi2_b boot_switch
 
 * summing side of Cs, bottom plate opens first on phi1e
+* Two bottom-plate switches of 16 um to vcm_in left each side a share of their
+* channel charge that their own mismatch set, up to 0.45 mV at the input in a
+* sample, which the search never sees. One switch across the two bottom plates
+* splits its charge evenly between them, and 2 um switches set their common
+* mode, which nothing else holds. The short charges its capacitor from vcm_in.
+xs_bot_p vdd vss vcm_in csp_sum phi1e phi1e_b boot_switch w=2u ng=1
+xs_bot_n vdd vss vcm_in csn_sum phi1e phi1e_b boot_switch w=2u ng=1
 * Both sides of the transfer switch float, so its capacitor charges from vcm_in.
-xs_bot_p vdd vss vcm_in csp_sum phi1e phi1e_b boot_switch
-xs_bot_n vdd vss vcm_in csn_sum phi1e phi1e_b boot_switch
 xs_sum_p vdd vss csp_sum sumn vcm_in phi2x phi2x_b boot_ref_switch
 xs_sum_n vdd vss csn_sum sump vcm_in phi2x phi2x_b boot_ref_switch
 
@@ -40,5 +45,11 @@ xw_sump sump vss cparasitic c=10f
 xw_sumn sumn vss cparasitic c=10f
 xw_csp csp_sum vss cparasitic c=5f
 xw_csn csn_sum vss cparasitic c=5f
+
+* bottom plates shorted while phi1e is high
+* An odd finger count gives both plates the same junctions. With four, the
+* kit gives the switch's drain and source different junctions, and a short
+* across the input plates, tried with four, moved the raw offset by 0.10 mV.
+xs_bot_d vdd vss csp_sum csn_sum vcm_in phi1e phi1e_b boot_ref_switch ng=5
 
 .ends integrator

@@ -140,6 +140,47 @@ def test_top_too_few_cycles_after_cal_done():
     assert "after cal_done" in result.stderr
 
 
+# cal_range
+
+def test_cal_range_positive_case():
+    values = figures("cal_range", "--file", "cal_range_a.txt")
+    assert values["case_raw_mv"] == pytest.approx(2.5, abs=1e-3)
+    assert values["case_calibrated_mv"] == pytest.approx(-0.4, abs=1e-3)
+    assert values["raw_of_target"] == pytest.approx(2.5 / 3, abs=1e-4)
+    assert values["calibrated_of_bound"] == pytest.approx(0.8, abs=1e-4)
+
+
+def test_cal_range_negative_case():
+    values = figures("cal_range", "--file", "cal_range_b.txt")
+    assert values["case_target_mv"] == -15
+    assert values["raw_of_target"] == pytest.approx(0.8, abs=1e-4)
+    assert values["calibrated_of_bound"] == pytest.approx(0.7, abs=1e-4)
+
+
+def test_cal_range_raw_of_the_wrong_sign_is_negative(tmp_path):
+    text = (CASES / "cal_range_a.txt").read_text().splitlines()
+    flipped = [text[0]]
+    for line in text[1:]:
+        words = line.split()
+        words[7] = f"{-float(words[7]):.7e}"
+        flipped.append("  ".join(words))
+    (tmp_path / "cal_range.txt").write_text("\n".join(flipped) + "\n")
+    values = figures("cal_range", folder=tmp_path)
+    assert values["raw_of_target"] == pytest.approx(-2.5 / 3, abs=1e-4)
+
+
+def test_cal_range_moving_target_fails():
+    result = run("cal_range", "--file", "cal_range_moving.txt")
+    assert result.returncode != 0
+    assert "not constant" in result.stderr
+
+
+def test_cal_range_without_bound_fails():
+    result = run("cal_range", "--file", "top_a.txt")
+    assert result.returncode != 0
+    assert "no column" in result.stderr
+
+
 # search
 
 def test_search_positive_balance_with_jumps():

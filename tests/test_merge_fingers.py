@@ -77,3 +77,27 @@ def test_bad_input_fails(tmp_path, name):
     result = run(CASES / name, tmp_path / "out.spice")
     assert result.returncode != 0
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_devices_take_a_unique_schematic_name():
+    merged, _ = merge_fingers.merge((CASES / "fingers.spice").read_text())
+    named, count = merge_fingers.name_after(merged, (CASES / "schematic.spice").read_text())
+    assert count == 1
+    found = devices(named)
+    # XA matches the merged X0 with drain and source swapped, XB and XC tie on X4
+    assert set(found) == {"XA", "X4"}
+    assert found["XA"][1]["w"] == pytest.approx(6e-6)
+
+
+def test_command_names_after_the_schematic(tmp_path):
+    target = tmp_path / "out.spice"
+    result = run(CASES / "fingers.spice", target, "--names", CASES / "schematic.spice")
+    assert result.returncode == 0, result.stderr
+    assert "1 named after" in target.read_text().splitlines()[0]
+    assert "1 named after the schematic" in result.stdout
+
+
+def test_missing_schematic_fails(tmp_path):
+    result = run(CASES / "fingers.spice", tmp_path / "out.spice", "--names", CASES / "missing.spice")
+    assert result.returncode != 0
+    assert not (tmp_path / "out.spice").exists()

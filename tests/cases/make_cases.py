@@ -222,6 +222,19 @@ def main():
     # vod with the wrong sign, so the slopes rise with the code
     write("search_flipped.txt", SEARCH_COLUMNS, search_rows(-2.6, 60e3, sign=-1.0))
 
+    # cal_range cases: offset cycles only, with the case's target and bound
+    range_columns = TOP_COLUMNS + ["target_mv", "bound_mv"]
+    # +3 mV case, +2.5 mV raw, -0.4 mV after
+    write("cal_range_a.txt", range_columns, [row + [3.0, 0.5] for row in top_rows(
+        [0.01] * 4 + [2.5e-3] * 8, -0.4e-3, [])])
+    # -15 mV case, -12 mV raw, +0.7 mV after
+    write("cal_range_b.txt", range_columns, [row + [-15.0, 1.0] for row in top_rows(
+        [-0.01] * 4 + [-12e-3] * 8, 0.7e-3, [])])
+    # a target column that changes halfway
+    rows = top_rows([0.01] * 4 + [2.5e-3] * 8, -0.4e-3, [])
+    write("cal_range_moving.txt", range_columns,
+          [row + [3.0 if index < len(rows) // 2 else 2.0, 0.5] for index, row in enumerate(rows)])
+
     integrator_columns = ["time", "vod", "phi1", "phi2"]
     write("integrator_rise.txt", integrator_columns, integrator_rows(5e-9, -0.5, 1.0))
     write("integrator_fall.txt", integrator_columns, integrator_rows(8e-9, 0.5, -1.0))
