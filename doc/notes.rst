@@ -804,6 +804,18 @@ Known offsets across the trim range (``cal_range``)
    corner (-0.31 mV in the nominal run). No trial sees that case (first note
    above), and its row stands on the pending list.
 
+Integrator runs stopped at node vdd (``integrator``)
+   With the circuit above, ``integrator`` at tt_27C_1v20 and ff_m40C_1v32
+   stopped with a time step too small at 5.25 us, 30 ns into the step's
+   transfer, "trouble with node vdd". On copies of those two decks, gmin
+   1e-10, trtol 5 and reltol 5e-4 each let one corner through and stopped the
+   other, and chgtol 1e-15 let both through. The benches fed vdd from an
+   ideal source through 0.1 Ohm with no capacitance, so every switching
+   current moved it. 100 pF of decoupling on vdd, as the chip's supply has,
+   let both through at the deck's own tolerances, with settling of 45.99 and
+   35.21 ns, and ``integrator``, ``cal_decision`` and the benches of the whole
+   circuit (``bench/top_circuit.spice``) carry it now.
+
 Drawn OTA core
 --------------
 

@@ -392,6 +392,20 @@ def startup(args):
     print_figures({"settle_us": (settled - args.ramp_end) * 1e6})
 
 
+def offset_options(parser, default_file):
+    """Options of the offset cycles, shared by top and cal_range."""
+    parser.add_argument("--file", default=default_file,
+                        help=f"wrdata file, relative to $SIGNOFF_DIR (default {default_file})")
+    # The switches' charge pulls vid by about 0.5 mV at the phi1 edge with
+    # mismatch, and the smallest signal sample of the benches is 34 mV.
+    parser.add_argument("--zero-level", type=float, default=5e-3,
+                        help="largest |vid| of a zero-input cycle, V (default 5e-3)")
+    parser.add_argument("--release-ns", type=float, default=100.0,
+                        help="least time from cal_done to the first calibrated cycle, ns (default 100)")
+    parser.add_argument("--lead-ns", type=float, default=1.0,
+                        help="vid is read on the last row this long before each phi1 falling edge, ns (default 1)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Print figures as 'name = number' from a wrdata file in $SIGNOFF_DIR "
@@ -411,18 +425,9 @@ def main(argv=None):
                     "edge inside it, exceeds --zero-level is a signal cycle, and step_error_pct "
                     "is the largest |step_k - vid_k| over them, in percent of --full-scale. "
                     "cycles_used counts the cycles behind the figures.")
-    top_parser.add_argument("--file", default="top.txt",
-                            help="wrdata file, relative to $SIGNOFF_DIR (default top.txt)")
-    # The switches' charge pulls vid by about 0.5 mV at the phi1 edge with
-    # mismatch, and the smallest signal sample of the benches is 34 mV.
-    top_parser.add_argument("--zero-level", type=float, default=5e-3,
-                            help="largest |vid| of a zero-input cycle, V (default 5e-3)")
-    top_parser.add_argument("--release-ns", type=float, default=100.0,
-                            help="least time from cal_done to the first calibrated cycle, ns (default 100)")
+    offset_options(top_parser, "top.txt")
     top_parser.add_argument("--full-scale", type=float, default=1.0,
                             help="differential full scale, V (default 1)")
-    top_parser.add_argument("--lead-ns", type=float, default=1.0,
-                            help="vid is read on the last row this long before each phi1 falling edge, ns (default 1)")
     top_parser.set_defaults(run=top)
 
     range_parser = commands.add_parser(
@@ -432,14 +437,7 @@ def main(argv=None):
                     "case_calibrated_mv are the signed mean steps before cal_en and after "
                     "cal_done, raw_of_target is case_raw_mv / target_mv (below 0 for the wrong "
                     "sign) and calibrated_of_bound is |case_calibrated_mv| / bound_mv.")
-    range_parser.add_argument("--file", default="cal_range.txt",
-                              help="wrdata file, relative to $SIGNOFF_DIR (default cal_range.txt)")
-    range_parser.add_argument("--zero-level", type=float, default=5e-3,
-                              help="largest |vid| of a zero-input cycle, V (default 5e-3)")
-    range_parser.add_argument("--release-ns", type=float, default=100.0,
-                              help="least time from cal_done to the first calibrated cycle, ns (default 100)")
-    range_parser.add_argument("--lead-ns", type=float, default=1.0,
-                              help="vid is read on the last row this long before each phi1 falling edge, ns (default 1)")
+    offset_options(range_parser, "cal_range.txt")
     range_parser.set_defaults(run=cal_range)
 
     search_parser = commands.add_parser(

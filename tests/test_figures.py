@@ -85,16 +85,20 @@ def test_top_signal_inside_the_offset_window_fails():
     assert "not zero in the offset cycle" in result.stderr
 
 
-def small_input_copy(tmp_path, level):
-    """top_a.txt with every zero sample of vid moved to level."""
-    lines = (CASES / "top_a.txt").read_text().splitlines()
+def edited_copy(source, target, column, change):
+    """A copy of a case file with change applied to one column of every row."""
+    lines = (CASES / source).read_text().splitlines()
     out = [lines[0]]
     for line in lines[1:]:
         words = line.split()
-        if float(words[2]) == 0.0:
-            words[2] = f"{level:.7e}"
+        words[column] = f"{change(float(words[column])):.7e}"
         out.append("  ".join(words))
-    (tmp_path / "top.txt").write_text("\n".join(out) + "\n")
+    target.write_text("\n".join(out) + "\n")
+
+
+def small_input_copy(tmp_path, level):
+    """top_a.txt with every zero sample of vid moved to level."""
+    edited_copy("top_a.txt", tmp_path / "top.txt", 2, lambda vid: level if vid == 0.0 else vid)
 
 
 def test_top_switch_pull_on_vid_is_still_zero_input(tmp_path):
@@ -158,13 +162,7 @@ def test_cal_range_negative_case():
 
 
 def test_cal_range_raw_of_the_wrong_sign_is_negative(tmp_path):
-    text = (CASES / "cal_range_a.txt").read_text().splitlines()
-    flipped = [text[0]]
-    for line in text[1:]:
-        words = line.split()
-        words[7] = f"{-float(words[7]):.7e}"
-        flipped.append("  ".join(words))
-    (tmp_path / "cal_range.txt").write_text("\n".join(flipped) + "\n")
+    edited_copy("cal_range_a.txt", tmp_path / "cal_range.txt", 7, lambda target: -target)
     values = figures("cal_range", folder=tmp_path)
     assert values["raw_of_target"] == pytest.approx(-2.5 / 3, abs=1e-4)
 
