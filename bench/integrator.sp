@@ -46,8 +46,10 @@ rinn vinn_src vinn 50
 * reltol 1e-3 in place of the configuration's 1e-4, which takes 40% off a run and
 * moved settling by under 0.1 ns. The step stays at 1 ns: the third peak of
 * the ring sits near the 0.1% band at ff_m40C_1v32, and a 2 ns step read it
-* 0.6 mV higher, 44 ns in place of 35 ns.
-.options reltol=1e-3
+* 0.6 mV higher, 44 ns in place of 35 ns. chgtol 1e-15 in place of ngspice's
+* 1e-14: with the shorted bottom plates, runs stopped with a time step too
+* small at node vdd, at tt_27C_1v20 and ff_m40C_1v32 (Design notes).
+.options reltol=1e-3 chgtol=1e-15
 
 .control
 set num_threads=1

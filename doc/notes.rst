@@ -805,16 +805,23 @@ Known offsets across the trim range (``cal_range``)
    above), and its row stands on the pending list.
 
 Integrator runs stopped at node vdd (``integrator``)
-   With the circuit above, ``integrator`` at tt_27C_1v20 and ff_m40C_1v32
-   stopped with a time step too small at 5.25 us, 30 ns into the step's
-   transfer, "trouble with node vdd". On copies of those two decks, gmin
-   1e-10, trtol 5 and reltol 5e-4 each let one corner through and stopped the
-   other, and chgtol 1e-15 let both through. The benches fed vdd from an
-   ideal source through 0.1 Ohm with no capacitance, so every switching
-   current moved it. 100 pF of decoupling on vdd, as the chip's supply has,
-   let both through at the deck's own tolerances, with settling of 45.99 and
-   35.21 ns, and ``integrator``, ``cal_decision`` and the benches of the whole
-   circuit (``bench/top_circuit.spice``) carry it now.
+   With the shorted bottom plates, ``integrator`` at tt_27C_1v20 and
+   ff_m40C_1v32 stopped with a time step too small at 5.25 us, 30 ns into the
+   step's transfer, "trouble with node vdd". On copies of those two decks,
+   gmin 1e-10, trtol 5 and reltol 5e-4 each let one corner through and
+   stopped the other. The benches fed vdd from an ideal source through
+   0.1 Ohm with no capacitance, so every switching current moved it, and
+   100 pF of decoupling on vdd, as the chip's supply has, let both copies
+   through. The CI run of commit c11e7ee, with the decoupling in
+   ``integrator``, ``cal_decision`` and the benches of the whole circuit
+   (``bench/top_circuit.spice``), still stopped at ff_m40C_1v32, at 4.05 us.
+   Copies of its four decks then went through at every corner with chgtol
+   1e-15 in place of ngspice's 1e-14, with and without the decoupling, and
+   with trtol 5, and stopped at ff_m40C_1v32 with gmin 1e-10. The integrator
+   runs at chgtol 1e-15 and keeps the decoupling. Settling came out at 45.96,
+   57.91, 48.42 and 35.17 ns (tt_27C_1v20, ss_85C_1v08, ss_m40C_1v08,
+   ff_m40C_1v32), against 46.0, 58.1, 48.5 and 35.2 ns before the bottom
+   plates were shorted.
 
 Drawn OTA core
 --------------
