@@ -27,22 +27,16 @@ rsum s_src sa 1k
 xref vdd vss sa sb ref on on_b boot_ref_switch
 xcr sb vss cap_cmim w=25.77u l=25.77u
 
-* small switch that sets the bottom plates' common mode from vcm_in
-xcm vdd vss ref cb on on_b boot_switch w=2u ng=1
-xcb cb vss cap_cmim w=25.77u l=25.77u
-
 .control
 set num_threads=1
 save vdd on on_b a b sa sb ref
 + xsw.gate xsw.top xsw.bot xsw.mid xsw.pgate
 + xref.gate xref.top xref.bot xref.mid xref.pgate
-+ cb xcm.gate xcm.top xcm.bot xcm.mid xcm.pgate
 tran 0.2n 1200n
 set wr_singlescale
 set wr_vecnames
 wrdata stress.txt v(vdd) v(on) v(on_b) v(a) v(b) v(sa) v(sb) v(ref)
 + v(xsw.gate) v(xsw.top) v(xsw.bot) v(xsw.mid) v(xsw.pgate)
 + v(xref.gate) v(xref.top) v(xref.bot) v(xref.mid) v(xref.pgate)
-+ v(cb) v(xcm.gate) v(xcm.top) v(xcm.bot) v(xcm.mid) v(xcm.pgate)
 .endc
 .end

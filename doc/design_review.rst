@@ -187,7 +187,7 @@ corner unless the row says otherwise.
      - medium
      - The gap lay in switches whose charge reaches Ci in operation and never
        reaches the OTA during the search (R11). What is left is the search's
-       view of the 2 um common-mode switches and the transfer switches, and
+       view of the transfer switches, and
        stands on the pending list with its figures from the CI run.
      - ``top.search_raw_mv`` beside ``top.offset_raw_signed_mv`` at every
        corner and sample, the README's line of the one against the other,
@@ -221,8 +221,8 @@ corner unless the row says otherwise.
        gap in the bottom-plate switches and 0.23 mV in the transfer switches.
        No part of the OTA carried more than 0.04 mV.
      - high
-     - One switch of five fingers shorts the bottom plates and 2 um switches
-       hold their common mode. The same draw's gap went from 0.243 to
+     - One switch of five fingers shorts the bottom plates and small
+       transmission gates hold their common mode. The same draw's gap went from 0.243 to
        0.175 mV rms and its worst calibrated offset from 0.969 to 0.546 mV.
        The transfer switches' length term is left (0.05 mV a nanometre), and
        three ways of taking it out are recorded (Design notes).

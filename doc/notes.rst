@@ -718,14 +718,17 @@ Bottom-plate switches' own mismatch, up to 0.45 mV (``integrator``)
    left a share of its channel charge on the plate as phi1e fell. Its own
    threshold and length and its drive set the share, and in phi2 the charge
    went into Ci. One boot_ref_switch of 16 um now shorts the two bottom
-   plates, so its charge splits evenly between them, and two boot_switch of
-   2 um hold their common mode at vcm_in. boot_switch takes w and ng for
-   this. At 1 um the small switch's gate reached 1.646 V from its source at
-   ff_m40C_1v32 (``blk_switch_stress``, which now holds a 2 um switch too) and
-   at 2 um 1.568 V, against the row's 1.65 V. With this change alone the
-   16-sample draw above (same seed, same draws) gave the gaps and calibrated
-   offsets of the second row of the table in the next note. The short then
-   had four fingers and has five now (next note).
+   plates, so its charge splits evenly between them. With this change and
+   2 um bootstrapped switches for the plates' common mode, the 16-sample draw
+   above (same seed, same draws) gave the gaps and calibrated offsets of the
+   second row of the table in the next note, with four fingers on the short,
+   which has five now (next note). Those small bootstrapped switches drove
+   their gate 1.568 V above the source at ff_m40C_1v32 (``blk_switch_stress``
+   with one added), 1.646 V at 1 um, and at the crossing ss_m40C_1v32 1.739 V
+   at 2 um and 1.657 V at 4 um, over the row's 1.65 V: with little gate
+   capacitance the bootstrap capacitor lifts the gate past vdd. The common
+   mode needs little conductance, so a transmission gate of a 2 um NMOS and
+   a 2 um PMOS on each plate sets it now, with no bootstrap.
 
 Transfer switches' length, 0.05 mV a nanometre (``integrator``)
    After the bottom-plate fix sample 11 still read +0.266 mV apart, and
@@ -802,7 +805,8 @@ Known offsets across the trim range (``cal_range``)
    by 1 uV a mV only (25 mV gave +0.023 mV), so case 4 sets its length, 10 nm
    more for about -0.5 mV, of the sign of the search's own residual at this
    corner (-0.31 mV in the nominal run). No trial sees that case (first note
-   above), and its row stands on the pending list.
+   above), and its row stands on the pending list. The README gives each
+   case's figures from the CI run.
 
 Integrator runs stopped at node vdd (``integrator``)
    With the shorted bottom plates, ``integrator`` at tt_27C_1v20 and

@@ -1,10 +1,9 @@
 * boot_switch: constant-VGS bootstrapped NMOS switch
-* w and ng size the main switch, 16 um for the signal paths.
-.subckt boot_switch vdd vss a b on on_b w=16u ng=4
+.subckt boot_switch vdd vss a b on on_b
 
 * main switch
 * 1.5 kOhm um at vgs 0.95, ss -40 C, rising to 1.8 kOhm um at 1.04 V from body effect
-Xsw a gate b vss sg13_lv_nmos w={w} l=0.13u ng={ng}
+Xsw a gate b vss sg13_lv_nmos w=16u l=0.13u ng=4
 
 * bootstrap capacitor, charged to vdd while off
 * 0.3 pF against about 30 fF on the gate, so VGS stays near 0.9 vdd

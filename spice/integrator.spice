@@ -32,10 +32,13 @@ xs_cm_n vdd vss vin_cm csn_in phi2 phi2_b boot_switch
 * Two bottom-plate switches of 16 um to vcm_in left each side a share of their
 * channel charge that their own mismatch set, up to 0.45 mV at the input in a
 * sample, which the search never sees. One switch across the two bottom plates
-* splits its charge evenly between them, and 2 um switches set their common
-* mode, which nothing else holds. The short charges its capacitor from vcm_in.
-xs_bot_p vdd vss vcm_in csp_sum phi1e phi1e_b boot_switch w=2u ng=1
-xs_bot_n vdd vss vcm_in csn_sum phi1e phi1e_b boot_switch w=2u ng=1
+* splits its charge evenly between them, and small transmission gates set
+* their common mode, which nothing else holds. A bootstrapped switch of 2 um
+* there drove its gate 1.74 V above its source at ss -40 C 1.32 V.
+Xs_bot_pn csp_sum phi1e vcm_in vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xs_bot_pp csp_sum phi1e_b vcm_in vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xs_bot_nn csn_sum phi1e vcm_in vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xs_bot_np csn_sum phi1e_b vcm_in vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * Both sides of the transfer switch float, so its capacitor charges from vcm_in.
 xs_sum_p vdd vss csp_sum sumn vcm_in phi2x phi2x_b boot_ref_switch
 xs_sum_n vdd vss csn_sum sump vcm_in phi2x phi2x_b boot_ref_switch

@@ -43,7 +43,7 @@ under `spice/` holds its one block, built only of these and of our own blocks.
 | trim_dac | `spice/trim_dac.spice` | 6-bit binary PMOS trim with a half unit |
 | comparator | `spice/comparator.spice` | StrongARM with a NAND latch |
 | cal_switch | `spice/cal_switch.spice` | input short to vcm_in, output short for int_reset |
-| boot_switch | `spice/boot_switch.spice` | bootstrapped NMOS switch, 16 um unless w and ng say otherwise |
+| boot_switch | `spice/boot_switch.spice` | bootstrapped NMOS switch |
 | boot_ref_switch | `spice/boot_ref_switch.spice` | bootstrapped switch charged from vcm_in, for the summing nodes and the bottom-plate short (ng odd there) |
 | phase_gen | `spice/phase_gen.spice` | non-overlapping phi1, phi2, an early phi1e and an early end of phi2 (phi2e_b) |
 | vetfold | `spice/vetfold.spice` | analog top of the blocks above |
@@ -75,15 +75,14 @@ OTA's first-cut sizes from them.
 ## Results
 
 Every figure below comes from one `signoff run signoff/vetfold.toml`, in the
-CI run of commit 32ecdc9 in a fresh clone with an empty HOME (`.ci/run`,
-2026-12-26). The CI run of commit 076b4b2, whose netlists are the same, gave
-the same figures. Each bench there simulates the drawn ota_core as extracted with
+CI run of commit 05e97bd in a fresh clone with an empty HOME (`.ci/run`,
+2026-12-26). Each bench there simulates the drawn ota_core as extracted with
 its capacitance, its fingers merged into the schematic's devices, and every other block from its schematic with estimated wire
 loads. signoff labels these runs schematic, since not every block is
 extracted. The last column says extracted core for the benches that hold
 ota_core and schematic for the blocks' own benches. No figure here comes from
 the model. Where a row has mismatch samples, the cell gives the range over
-its five samples.
+its five samples. The cal_range rows give the range over their cases.
 
 | Row | Limit | tt_27C_1v20 | ss_85C_1v08 | ss_m40C_1v08 | ff_m40C_1v32 | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -94,13 +93,13 @@ its five samples.
 | cross_loop_gain | at most 0.8 | 0.401 | 0.607 | 0.254 | 0.289 | V/V | extracted core |
 | cm_phase_margin | at least 45 | 51.5 | 53.9 | 51.5 | 49.3 | deg | extracted core |
 | input_noise | at most 15 | 6.08 | 7.3 | 5.16 | 4.81 | nV/rtHz | extracted core |
-| settling | at most 60 | 46.0 | 58.1 | 48.5 | 35.2 | ns | extracted core |
-| offset_calibrated | at most 1 | 0.0754 to 0.394 | 0.002 to 0.384 | 0.0284 to 0.333 | 0.165 to 0.567 | mV | extracted core |
+| settling | at most 60 | 46.0 | 57.9 | 48.4 | 35.2 | ns | extracted core |
+| offset_calibrated | at most 1 | 0.0777 to 0.348 | 0.0631 to 0.385 | 0.00869 to 0.398 | 0.0478 to 0.428 | mV | extracted core |
 | calibration_clocks | at most 80 | 45 | 45 | 45 | 45 | clocks | extracted core |
-| offset_raw | reported | 0.0408 to 0.685 | 0.0563 to 0.626 | 0.253 to 0.646 | 0.00208 to 0.8 | mV | extracted core |
+| offset_raw | reported | 0.0447 to 0.615 | 0.0578 to 0.522 | 0.14 to 0.709 | 0.00291 to 0.733 | mV | extracted core |
 | power | at most 3 | 1.65 |  |  |  | mW | extracted core |
-| function | at most 1 | 0.0699 | 0.09 | 0.0679 | 0.0819 | % | extracted core |
-| function_long | at most 1 | 0.0518 |  |  |  | % | extracted core |
+| function | at most 1 | 0.0858 | 0.0935 | 0.0806 | 0.101 | % | extracted core |
+| function_long | at most 1 | 0.0555 |  |  |  | % | extracted core |
 | startup | at most 5 | 1.75 | 3.65 | 1.85 | 1.15 | us | extracted core |
 | boot_on_resistance | at most 200 | 74.1 | 114.6 | 118.0 | 54.7 | Ohm | schematic |
 | switch_device_voltage | at most 1.65 | 1.48 | 1.4 | 1.45 | 1.58 | V | schematic |
@@ -116,6 +115,9 @@ its five samples.
 | logic_calibration_clocks | exactly 45 | 45 | 45 | 45 | 45 | clocks | schematic |
 | cal_decision_after_rail | at least 4 | 4 | 4 | 4 | 4 | of 4 decisions | extracted core |
 | offset_full_scale_calibration | at most 1 |  |  | 0.302 |  | mV | extracted core |
+| cal_range_raw | at least 0.5 |  |  |  | 1.03 to 1.05 | of the target | extracted core |
+| cal_range_calibrated | at most 1 |  |  |  | 0.0696 to 0.729 | of the bound | extracted core |
+| cal_range_switch | at most 1 |  |  |  | 1.64 (open) | of the bound | extracted core |
 
 dc_gain_stretch is a stretch row and gates nothing. The offsets are the
 integrator's mean step per cycle with zero input, over eight cycles, as a
@@ -127,7 +129,7 @@ the pending list.
 The extracted core keeps the margins that we sized in before drawing, 3 dB
 over the gain limit and 4 deg over both phase margin limits: at least 83.7 dB
 (ss_m40C_1v08), 61.5 deg of phase margin and 49.3 deg of common-mode phase
-margin (ff_m40C_1v32). Settling pays for them, 58.1 ns at ss_85C_1v08 against
+margin (ff_m40C_1v32). Settling pays for them, 57.9 ns at ss_85C_1v08 against
 60 ns, where the first cut's schematic gave 53.2 ns (the Design notes say what
 moved).
 
@@ -137,39 +139,62 @@ The search runs with trim_half high and drops it at the end, so it leaves at
 most half a step, one DAC unit, plus the comparator's share. A unit is the DAC
 unit current over gm_in, from `blk_dac` and `ota_ac` on the schematic: 0.36 mV
 at tt_27C_1v20, 0.44 mV at ss_85C_1v08, 0.32 mV at ss_m40C_1v08 and 0.30 mV at
-ff_m40C_1v32. `cal_decision` gives half a step 215, 276, 92 and 100 mV at
+ff_m40C_1v32. `cal_decision` gives half a step 211, 273, 91 and 98 mV at
 the strobe at those four corners, so the comparator's offset, estimated at 15 mV at 3 sigma
-for its input pair, refers to at most 0.05 mV at the input. Every calibrated
-offset should then lie within one unit plus 0.05 mV at its corner.
+for its input pair, refers to at most 0.05 mV at the input. A calibrated
+offset should then lie within one unit plus 0.05 mV of the offset that the
+search sees.
 
-The new phase generator's devices take mismatch draws too, so the samples
-are other draws than those of earlier CI runs. Over the nominal run and its
-five samples, the calibrated offset lies within that bound in 23 of 24 runs.
-It does not in sample 5 at ff_m40C_1v32, 0.57 mV against 0.35 mV, whose raw
-offset is the largest, 0.80 mV. Every sample meets the 1 mV row. No search
-made a decision against the balance of its own trial slopes
-(`search_wrong_decisions` is 0 in all 24 runs). Five draws a corner are thin
-evidence: a draw of 16 samples at ff_m40C_1v32 outside CI (`signoff sim
-signoff/vetfold.toml top --corner ff_m40C_1v32 --samples 16` on the CI run's
-circuit, extracted core) ended at most 0.77 mV after calibration, from 1.63 mV raw, and 5 of
-its 17 runs lie beyond the bound above. A larger raw offset can leave more
-than 1 mV (review row R11), so the row stands on the pending list.
+The search sees the OTA's offset and not what the integrator's switches add
+in operation, since their charge never reaches the OTA during a trial. A
+screen of single parts on a sample with 0.68 mV between the two (Design
+notes) put 0.45 mV of it in the bottom-plate switches and 0.23 mV in the
+transfer switches, and no part of the OTA carried more than 0.04 mV. One
+switch now shorts the two bottom plates, so its charge splits evenly, and
+small transmission gates hold their common mode. What is left comes mostly from the
+transfer switches' length, 0.05 mV a nanometre.
 
-The search's raw offset (`search_raw_mv`, from the slopes of its trials)
-sits beside the raw offset in operation (`offset_raw_signed_mv`). They
-differ by at most 0.27 mV at tt_27C_1v20, 0.20 mV at ss_85C_1v08, 0.18 mV
-at ss_m40C_1v08 and 0.42 mV at ff_m40C_1v32, and the search sees 0.5 to 0.9
-of the larger raw offsets, so the gap grows with the offset. Reruns of one sample with the mismatch of one
-part removed at a time put the gap in the drive devices of the transfer
-switches, which opened within the kick of the other phi2 switches, and not
-in the summing nodes' common mode in phi1 (at most 0.06 mV). The transfer
-switches now open on phi2e_b, an early end of phi2 (Design notes). What is
-left stands on the pending list.
+Over CI's 24 top runs, the search's raw offset (`search_raw_mv`, from the
+slopes of its trials) against the raw offset in operation
+(`offset_raw_signed_mv`) has slope 0.794, intercept -0.031 mV and 0.118 mV
+rms left, where the CI run of commit cb85398 had 0.73, +0.07 mV and 0.13 mV
+(`python3 scripts/offset_table.py line --runs build/signoff/vetfold/spec/top`).
+CI's raw offsets are small, at most 0.73 mV, so the part of the gap that does
+not follow the offset pulls the slope down. The largest gap is 0.25 mV at
+tt_27C_1v20, 0.20 mV at ss_85C_1v08, 0.16 mV at ss_m40C_1v08 and 0.34 mV at
+ff_m40C_1v32. Three of 24 calibrated offsets lie beyond one unit plus
+0.05 mV, the worst 0.43 mV at ff_m40C_1v32 (sample 2, raw 0.73 mV), and every
+one meets the 1 mV row. No search made a decision against the balance of its
+own trial slopes (`search_wrong_decisions` is 0 in all 24 runs).
+
+`cal_range` places known offsets in single devices at ff_m40C_1v32 and
+calibrates each, nominal circuit, extracted core, in the same CI run:
+
+| Case | Device | Raw (mV) | After (mV) | Bound (mV) | Search's residual (mV) |
+|---|---|---|---|---|---|
+| 1 | input pair, delvto -3 mV | +3.081 | -0.259 | 0.5 | -0.269 |
+| 2 | input pair, delvto +15 mV | -15.452 | +0.070 | 1 | +0.127 |
+| 3 | T5, delvto +7.3 mV | +3.099 | +0.364 | 0.5 | +0.342 |
+| 4 | one transfer switch, 10 nm longer | -0.523 | -0.821 | 0.5 | -0.296 |
+
+The first three are met. In case 3 one trial went against the balance of
+the search's own trial slopes (`search_wrong_decisions` is 1), which we have
+not traced, and the case still ends within its bound. Case 4 is not met: no trial sees a transfer switch's
+charge, so the search leaves its own residual and the switch's offset stays.
+It stands on the pending list with three recorded ways of taking the term out
+at its source, none kept (Design notes).
+
+Five draws a corner are thin evidence. `make offset-draw`, outside CI, ran 30
+samples at ff_m40C_1v32 with our own seed (2701) on commit 9cbb5f4, whose
+netlists are those of the CI run, and wrote `doc/offset_draw.rst`. Its raw
+offsets reach 3.46 mV, and after calibration the worst is 0.489 mV
+(sample 15), the rms 0.256 mV, and none lies beyond 1 mV. The search less the
+operation is 0.147 mV rms there, with slope 0.944.
 
 ### Start-up and the crossings
 
 The output common mode reaches 10 mV of vcm_out 1.15 to 3.65 us after the
-supply ramp, slowest at ss_85C_1v08, where it settles 8.0 mV above vcm_out,
+supply ramp, slowest at ss_85C_1v08, where it settles 7.8 mV above vcm_out,
 so its crossing of the band moves by tenths of a microsecond with small
 changes (Design notes). The logic waits 60 clocks, 5.95 us after the ramp,
 before cal_en. The eight zero-input cycles of the raw offset begin 4.35 us
@@ -186,21 +211,19 @@ passives, and start-up within 2.45 us.
 
 ### CI cost
 
-The CI run above took 97 CPU-minutes (5764.0 s user and 35.5 s system, from
-`/usr/bin/time -v`) and 13 minutes 33 seconds on 8 cores, with nothing else
-running, against the 200 CPU-minutes and 30 minutes that CI must fit (91
-CPU-minutes and 12 minutes 45 seconds in that of commit 076b4b2). The three
+The CI run above took 103 CPU-minutes (6122.5 s user and 39.7 s system, from
+`/usr/bin/time -v`) and 14 minutes 43 seconds on 8 cores, with nothing else
+running, against the 200 CPU-minutes and 30 minutes that CI must fit. The
 largest benches, by the run time of their single-threaded ngspice runs from
-the run folders' file times, were `top` (24 runs, 70 minutes, the longest 3.2
-minutes), `cal_decision` (4 runs, 7.0 minutes) and `integrator` (4 runs, 5.3
-minutes). The phase generator's delays no longer ramp slowly, so the benches
+the run folders' file times, were `top` (24 runs, 66 minutes, the longest 3.0
+minutes), `cal_range` (4 runs, 11.1 minutes, the longest 2.9), `cal_decision`
+(4 runs, 6.9 minutes) and `integrator` (4 runs, 6.7 minutes). The benches
 with the logic run at ngspice's own trtol of 7 with a largest step of 2 ns,
-and the integrator at reltol 1e-3, which took a top run from about 6 to about
-3 CPU-minutes with the same trim codes and offsets within 2 uV (Design
-notes). A machine of 2 cores would need about 49 minutes for the same CPU
-time, or about 78 at the 1.6 times that earlier CI runs of the same netlists
-took on a busier machine (an estimate, not a run). Each bench's `minutes`
-bound is at least three times its longest run in this CI run.
+and the integrator at reltol 1e-3 and chgtol 1e-15 (Design notes). A
+machine of 2 cores would need about 52 minutes for the same CPU time, or
+about 83 at the 1.6 times that earlier CI runs of the same netlists took on
+a busier machine (an estimate, not a run). Each bench's `minutes` bound is at
+least three times its longest run in this CI run.
 
 The plot below is the nominal run at tt_27C_1v20 with the extracted core, from
 `make top` on the CI run's circuit: the
