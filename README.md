@@ -207,7 +207,7 @@ ota_core extracted in the benches that hold it, though the table says
 schematic as `signoff sim` labels it. Every row holds there, among them a
 cross loop gain of 0.765 at ff 85 C 1.08 V, which missed before the tail bias
 copy got its own drain, a gap of 0.62 ns at ff -40 C 1.32 V with slow
-passives, and start-up within 2.45 us.
+passives, and start-up within 2.25 us.
 
 ### CI cost
 
