@@ -222,8 +222,10 @@ corner unless the row says otherwise.
        No part of the OTA carried more than 0.04 mV.
      - high
      - One switch of five fingers shorts the bottom plates and small
-       transmission gates hold their common mode. The same draw's gap went from 0.243 to
-       0.175 mV rms and its worst calibrated offset from 0.969 to 0.546 mV.
+       transmission gates hold their common mode. With 2 um bootstrapped
+       switches there, the same draw's gap went from 0.243 to 0.175 mV rms and
+       its worst calibrated offset from 0.969 to 0.546 mV. A draw of 30 with
+       the gates (seed 2701) ended at most 0.382 mV from up to 3.44 mV raw.
        The transfer switches' length term is left (0.05 mV a nanometre), and
        three ways of taking it out are recorded (Design notes).
      - ``cal_range`` at ff_m40C_1v32 (``cal_range_switch`` pending),

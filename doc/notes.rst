@@ -728,7 +728,8 @@ Bottom-plate switches' own mismatch, up to 0.45 mV (``integrator``)
    at 2 um and 1.657 V at 4 um, over the row's 1.65 V: with little gate
    capacitance the bootstrap capacitor lifts the gate past vdd. The common
    mode needs little conductance, so a transmission gate of a 2 um NMOS and
-   a 2 um PMOS on each plate sets it now, with no bootstrap.
+   a 2 um PMOS on each plate sets it now, with no bootstrap. The README gives
+   the draw of 30 samples (``make offset-draw``) on this circuit.
 
 Transfer switches' length, 0.05 mV a nanometre (``integrator``)
    After the bottom-plate fix sample 11 still read +0.266 mV apart, and
@@ -783,7 +784,7 @@ Transfer switches' length, 0.05 mV a nanometre (``integrator``)
    Circuit                                   gap rms   worst gap  calibrated rms  worst calibrated
    ========================================  ========  =========  ==============  ================
    commit 50abff0                            0.243     0.682      0.306           0.969
-   shorted bottom plates, four fingers       0.175     0.349      0.202           0.546
+   shorted plates, 2 um bootstrapped CM      0.175     0.349      0.202           0.546
    third way above, not kept                 0.125     0.263      0.262           0.479
    ========================================  ========  =========  ==============  ================
 
@@ -826,6 +827,15 @@ Integrator runs stopped at node vdd (``integrator``)
    57.91, 48.42 and 35.17 ns (tt_27C_1v20, ss_85C_1v08, ss_m40C_1v08,
    ff_m40C_1v32), against 46.0, 58.1, 48.5 and 35.2 ns before the bottom
    plates were shorted.
+
+Search figures missing at ss_85C_1v08 (``top``, CI run of commit dc230d0)
+   In the nominal run at ss_85C_1v08 the raw offset was 1 uV, so every trial
+   after the first sat two units or more from the balance, and the trial of
+   two units crossed 0.5 V just before its strobe. Only one trial stayed
+   within the search extractor's --linear-v of 0.5 V, it could not fit a
+   slope per unit, and the failed post voided the run's figures. --linear-v
+   is 0.6 V now. Over the 24 runs of that CI run, only that run and sample 5
+   at tt_27C_1v20 (-0.422 to -0.413 mV) read otherwise.
 
 Drawn OTA core
 --------------

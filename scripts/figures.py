@@ -464,8 +464,10 @@ def main(argv=None):
                                help="DAC unit referred to the input, mV (default from $SIGNOFF_CORNER)")
     search_parser.add_argument("--hold-ns", type=float, default=20.0,
                                help="least time a new code holds to count as a change, ns (default 20)")
-    search_parser.add_argument("--linear-v", type=float, default=0.5,
-                               help="largest |vod| in a fitted window, V (default 0.5)")
+    # At ss_85C_1v08 with no offset, a trial of two units crossed 0.5 V just
+    # before its strobe and only one trial stayed below it.
+    search_parser.add_argument("--linear-v", type=float, default=0.6,
+                               help="largest |vod| in a fitted window, V (default 0.6)")
     search_parser.add_argument("--band-units", type=float, default=0.1,
                                help="trials this close to the balance are not judged, DAC units (default 0.1)")
     search_parser.set_defaults(run=search)

@@ -185,11 +185,11 @@ It stands on the pending list with three recorded ways of taking the term out
 at its source, none kept (Design notes).
 
 Five draws a corner are thin evidence. `make offset-draw`, outside CI, ran 30
-samples at ff_m40C_1v32 with our own seed (2701) on commit 9cbb5f4, whose
+samples at ff_m40C_1v32 with our own seed (2701) on commit 876daff, whose
 netlists are those of the CI run, and wrote `doc/offset_draw.rst`. Its raw
-offsets reach 3.46 mV, and after calibration the worst is 0.489 mV
-(sample 15), the rms 0.256 mV, and none lies beyond 1 mV. The search less the
-operation is 0.147 mV rms there, with slope 0.944.
+offsets reach 3.44 mV, and after calibration the worst is 0.382 mV
+(sample 22), the rms 0.199 mV, and none lies beyond 1 mV. The search less the
+operation is 0.122 mV rms there, with slope 0.902.
 
 ### Start-up and the crossings
 
