@@ -84,7 +84,7 @@ offset-draw: deps rtl extracted
 		--seed $(OFFSET_DRAW_SEED) --out build/offset_draw
 	$(PYTHON) scripts/offset_table.py table --runs build/offset_draw/spec/top \
 		--output doc/offset_draw.rst \
-		--title "Offsets of 30 samples at ff_m40C_1v32, seed $(OFFSET_DRAW_SEED)"
+		--title "Offsets of 30 samples at ff_m40C_1v32, seed $(OFFSET_DRAW_SEED), extracted core, commit $(shell git rev-parse --short HEAD)"
 
 # everything that CI runs: build, signoff of both configurations and the tests
 # Every step runs even when one before it fails, so that CI shows them all.

@@ -735,7 +735,9 @@ Transfer switches' length, 0.05 mV a nanometre (``integrator``)
    After the bottom-plate fix sample 11 still read +0.266 mV apart, and
    removing the length mismatch of the two transfer switches' main devices
    took 0.254 mV of it, their threshold 0.003 and their factuo 0.003 mV. On
-   the nominal circuit at ff_m40C_1v32, 4 nm more length on one transfer
+   the nominal circuit at ff_m40C_1v32 (decks of ``signoff sim`` on commit
+   50abff0 with the bottom-plate fix, extracted core, every other block
+   schematic, run with ngspice outside the project), 4 nm more length on one transfer
    switch moved the raw offset by -0.204 mV, as ``alter`` and as an edited
    netlist alike, 3% more width by -0.437 mV, and 25 mV of threshold by
    +0.023 mV. A transfer switch opens with its Cs side held by the
@@ -803,7 +805,8 @@ Known offsets across the trim range (``cal_range``)
    sign. T5's reaches it through its share of the splitter current,
    gm5 / gm_in = 0.41 at ff_m40C_1v32 (gm/ID 15 at 175 uA against gm_in of
    6.37 mS), so 7.3 mV gives 3 mV. A transfer switch's threshold reaches it
-   by 1 uV a mV only (25 mV gave +0.023 mV), so case 4 sets its length, 10 nm
+   by 1 uV a mV only (25 mV gave +0.023 mV in a ``cal_range`` run before the
+   common-mode gates, extracted core), so case 4 sets its length, 10 nm
    more for about -0.5 mV, of the sign of the search's own residual at this
    corner (-0.31 mV in the nominal run). No trial sees that case (first note
    above), and its row stands on the pending list. The README gives each
@@ -820,7 +823,8 @@ Integrator runs stopped at node vdd (``integrator``)
    through. The CI run of commit c11e7ee, with the decoupling in
    ``integrator``, ``cal_decision`` and the benches of the whole circuit
    (``bench/top_circuit.spice``), still stopped at ff_m40C_1v32, at 4.05 us.
-   Copies of its four decks then went through at every corner with chgtol
+   Copies of its four decks (extracted core, every other block schematic)
+   then went through at every corner with chgtol
    1e-15 in place of ngspice's 1e-14, with and without the decoupling, and
    with trtol 5, and stopped at ff_m40C_1v32 with gmin 1e-10. The integrator
    runs at chgtol 1e-15 and keeps the decoupling. Settling came out at 45.96,
