@@ -43,7 +43,8 @@ corner unless the row says otherwise.
      - The search runs with trim_half high, then drops it, which moves the
        level by half a step.
      - ``tests/test_sequence.py`` sweeps offsets across each step,
-       ``top.offset_mv`` at ss_85C_1v08
+       ``logic_bench`` puts them either side of every decision level around
+       the model, ``top.offset_mv`` at ss_85C_1v08
    * - DR4
      - The gate leakage of the lv devices at VC moves the output common mode
        by volts through a teraohm fixture, so open-loop benches measure a
@@ -94,7 +95,8 @@ corner unless the row says otherwise.
      - medium
      - rst_n is low only during the supply ramp. The logic waits 60 clocks
        with the divider running before cal_en.
-     - ``startup.settle_us`` at every corner, ``tests/test_sequence.py``
+     - ``startup.settle_us`` at every corner, ``tests/test_sequence.py``,
+       ``logic_reset`` (every output known from the fall of rst_n)
    * - DR11
      - A transmission gate near 0.54 V at 1.08 V, ss, -40 C has both devices
        in weak inversion. int_reset left 0.12 V and the transfer switches
@@ -122,8 +124,9 @@ corner unless the row says otherwise.
      - The extractor reports the magnitude of each run's mean step, before
        signoff picks the worst sample. The model's settling error is to be
        defined as a magnitude too.
-     - ``tests/test_figures.py`` with a negative known answer, and the
-       model's row on the pending list until the model exists
+     - ``tests/test_figures.py`` with a negative known answer, and
+       ``tests/test_model_fit.py`` for the model's settling error, a
+       magnitude in both orders
    * - R3
      - In ``top`` at tt_27C_1v20, sample 4, the search dropped bit 1 at
        trial 34, whose residual was +0.15 step. After a trial that railed
@@ -379,3 +382,101 @@ below gives what we did with it.
      - low
      - It sits in ``ota`` outside the drawn core, and every OTA row runs
        with it.
+
+Review of the real-number model
+-------------------------------
+
+A reader who had no part in the model read the specification, the model,
+its step bench, the model bench and its decks, the integrator and OTA
+netlists, the logic and the fit's tests, and the model bench's runs at the
+four corners. It ran its own small checks, ngspice runs of a few seconds and
+the model in Icarus, and did not run the transistor integrator, the logic
+bench, the records, the faults or the extracted layout. Each finding below
+gives what we did with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - Id
+     - Finding
+     - Severity
+     - Our answer
+   * - M1
+     - The open-loop bench held the CMFB in phi1, so c_b counted 0.3 pF of
+       switched capacitors that sit off the outputs in the transfer. With
+       the CMFB in phi2 the model settled 9.8 to 12.7% early.
+     - high
+     - The OTA bench now holds the CMFB in phi2 with the top's comparator,
+       input short and wires. The model gained an output stage whose
+       outward current falls from v_knee to v_rail, fitted to the
+       open-loop rise up to 0.9 V, and the transfer switch's turn-on t_on
+       (Design notes, agreement that rested on the wrong output load).
+       ``model_agreement`` at every corner.
+   * - M2
+     - A factor of 2 in the slew or boost limit of the SystemVerilog model
+       still passed the row, and no test ran the model itself.
+     - medium
+     - ``tests/model_tb.sv`` gives the model known answers (a sampled step,
+       the trim's sign and size through its ramps, the comparator,
+       int_reset), and ``tests/test_model.py`` holds the model's step
+       within 10 mV and its settling within 2% of the same equations in
+       numpy. Both planted factors of 2 fail it.
+   * - M3
+     - The slew was fitted from 0.1 to 0.5 V only, and above 0.5 V the
+       model rose 1.4 to 2.3 times faster than the transistors.
+     - medium
+     - v_knee is fitted to the rise from 0.5 to 0.9 V (M1).
+   * - M4
+     - A poor open-loop fit passed silently, 19 deg off with a pole at
+       80 MHz.
+     - medium
+     - The fit fails beyond 1.5 dB or 5 deg within its band, or with the
+       non-dominant pole below the zero. ``tests/test_model_fit.py`` plants
+       the pole at 80 MHz and a right-half-plane zero.
+   * - M5
+     - Settling at 0.1% jumps where a ring peak meets the band. At
+       ff_m40C_1v32 the transistors' third peak reads 0.94 mV against a
+       1 mV band, and the model's ring is about half the transistors'.
+     - medium
+     - The row's measure is the specification's. The bench prints both
+       settling times and the fit, and the README states the smaller ring
+       as what the model leaves out. Not changed.
+   * - M6
+     - A step that is not a whole number of picoseconds rescales time
+       silently.
+     - low
+     - The model stops at start-up on such a step.
+   * - M7
+     - The transistors' transfer starts 0.14 to 0.38 ns after phi2, the
+       model's at once.
+     - low
+     - t_on, from the switch deck (M1).
+   * - M8
+     - The transistors' final value holds the summing switches' kick on
+       phi2e, which the model has not.
+     - low
+     - At most 0.3 ns today. Not changed.
+   * - M9
+     - c_sum was measured with the transfer switch off and without the
+       plate network.
+     - low
+     - Now measured with the switch on and the plate network beyond it,
+       56 fF at tt_27C_1v20.
+   * - M10
+     - The boost fit took the feedforward current as linear while the
+       model limits it.
+     - low
+     - The boost limit is fitted again with the fitted i_slew, and i_slew
+       after it.
+   * - M11
+     - r_va_eq, the phases and the comparator offset are fixed, and the
+       printed gm_in was gm_ff over (1 - alpha), not the pair's own gm.
+     - low
+     - The model says which values are fixed and why. The bench prints
+       gm_ff_ms, the fitted value.
+   * - M12
+     - Dropping 2 pi from the capacitance reader, or the sums of the switch
+       path, passed every test.
+     - low
+     - Both have known-answer tests now.

@@ -841,6 +841,63 @@ Search figures missing at ss_85C_1v08 (``top``, CI run of commit dc230d0)
    is 0.6 V now. Over the 24 runs of that CI run, only that run and sample 5
    at tt_27C_1v20 (-0.422 to -0.413 mV) read otherwise.
 
+Real-number model
+-----------------
+
+The first forms of the model were tried on the integrator steps of the CI
+run of commit 7b11077 with the model's equations in a Python copy outside
+the project, on block runs of the same decks. The later notes name the
+model bench's runs.
+
+A model with one slew limit settled 4 to 11% early (``model``, Python copy)
+   The fitted doublet with one tanh limit of 0.3 mA shared by both paths,
+   and no limit on T2a, settled 3.6 to 10.9% early, worst at ss_m40C_1v08,
+   where its overshoot decayed faster than the transistors'. With the
+   outputs held at vcm_out, T2a's boost current stops near 0.26 to 0.39 mA,
+   where gm_b times VA would pass 0.8 mA. The model limits the boost current
+   with i_boost, fitted to that sweep (``bench/model_held.sp``).
+
+Two slew limits that were not kept (``model``, Python copy)
+   The feedforward current 1.5 ns after a step into held outputs, 0.22 to
+   0.35 mA, as the slew limit gave overshoots to 0.86 V and settled 23% late
+   at ff_m40C_1v32. The DC gain's fall with the output level, 0.16 of its
+   small-signal value at 0.5 V at ss_m40C_1v08, as an output resistance that
+   falls with vod, settled 12 and 26% early at the two ss corners. i_slew is
+   now fitted so that the model's own open-loop equations rise as the
+   transistors' open-loop step into 1 pF does.
+
+Summing node's capacitance read -73 fF (``model``, tt_27C_1v20)
+   The switch deck stepped its test source by 10 mV with the transfer switch
+   off and integrated the current over 30 ns. The off switch leaks about
+   40 nA, which moved more charge than the step. The step is now 100 mV, the
+   window 3 ns, and the leakage of the 3 ns before is taken off. The deck now
+   measures the summing node with its switch on and the plate network beyond
+   it, as the transfer sees it, 56 fF at tt_27C_1v20.
+
+Agreement that rested on the wrong output load (``model``, review M1)
+   The open-loop bench held the CMFB in phi1, which puts its 300 fF switched
+   capacitors on the outputs. The transfer runs in phi2, where they sit on
+   vcm_out and vc_ref. The first bench's 2.8 to 5.7% rested on about 0.3 pF
+   too much load, which hid what the model left out. With the CMFB in phi2,
+   and the top's comparator, input short and wires on the bench, c_b fell
+   from 1.44 to 1.15 pF at tt_27C_1v20 and the model settled 8.6 to 11.5%
+   early. Above 0.5 V the transistors' open-loop rise into 1 pF is 1.4 to 2.3
+   times slower than the model's, as the output devices leave saturation.
+   The model's output stage now passes less current outward beyond v_knee,
+   down to none at v_rail, with v_rail the open-loop step's final level and
+   v_knee fitted to its rise from 0.5 to 0.9 V. The transfer switches turn
+   on t_on after phi2 (0.10 to 0.28 ns, from the switch deck). The model
+   then settled 1.7 to 7.4% early (``scripts/model_bench.py --params-only``
+   at the four corners, then the model's step bench).
+
+Model runs of the logic bench went to NaN at a 0.2 ns step (``logic``)
+   Once r_transfer fell from 150 to 124.7 Ohm, the transfer switch into Cs
+   and the int_reset short gave the model poles that fourth-order
+   Runge-Kutta cannot hold at 0.2 ns. The logic bench runs the model at
+   0.16 ns and fails if the fastest pole times its step passes 2.7. The
+   model stops at start-up on a step that is not a whole number of
+   picoseconds, which its delay would round.
+
 Drawn OTA core
 --------------
 

@@ -25,8 +25,11 @@ def resolve(name):
     return run_folder.resolve(name, FigureError)
 
 
-def load(name, columns):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def load(name, columns, scale="time"):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    scale, one of the columns, must not run backwards.
+    """
     path = resolve(name)
     if not path.is_file():
         raise FigureError(f"{path} does not exist")
@@ -55,8 +58,8 @@ def load(name, columns):
         raise FigureError(f"{path} has {len(rows)} rows of data, too few to measure")
     data = np.array(rows)
     table = {column: data[:, header.index(column)] for column in columns}
-    if np.any(np.diff(table["time"]) < 0):
-        raise FigureError(f"{path} has time running backwards")
+    if np.any(np.diff(table[scale]) < 0):
+        raise FigureError(f"{path} has {scale} running backwards")
     return table
 
 
@@ -320,8 +323,11 @@ def search(args):
 
 # integrator settling
 
-def integrator(args):
-    table = load(args.file, ["time", "vod", "phi1", "phi2"])
+def settle(table, step_after, tolerance, hold_ns):
+    """(settling time in s from the transfer's rising edge, step in V) of vod in one transfer phase.
+
+    The rules are those of the integrator command's description.
+    """
     time, vod = table["time"], table["vod"]
     level = half_level(table, "phi2")
     rises = crossings(time, table["phi2"], level, rising=True)
@@ -332,8 +338,8 @@ def integrator(args):
         later = [row for row, t in falls if t > rise_time]
         if later:
             phases.append((rise_row, rise_time, later[0] - 1))
-    if args.step_after > 0:
-        chosen = [phase for phase in phases if phase[1] > args.step_after]
+    if step_after > 0:
+        chosen = [phase for phase in phases if phase[1] > step_after]
     else:
         chosen = [phase for phase in phases if abs(vod[phase[2]] - vod[phase[0] - 1]) > 0.5]
     if not chosen:
@@ -344,7 +350,7 @@ def integrator(args):
     step = abs(final - vod[rise_row - 1])
     if step == 0:
         raise FigureError("vod does not move in the chosen transfer phase")
-    band = args.tolerance * step
+    band = tolerance * step
 
     error = np.abs(vod[rise_row:final_row + 1] - final)
     outside = np.nonzero(error > band)[0]
@@ -354,10 +360,15 @@ def integrator(args):
         row = rise_row + outside[-1]
         e0, e1 = abs(vod[row] - final), abs(vod[row + 1] - final)
         settled = time[row] + (e0 - band) * (time[row + 1] - time[row]) / (e0 - e1)
-    if time[final_row] - settled < args.hold_ns * 1e-9:
+    if time[final_row] - settled < hold_ns * 1e-9:
         raise FigureError("vod does not settle within the transfer phase")
+    return settled - rise_time, step
 
-    print_figures({"settle_ns": (settled - rise_time) * 1e9, "step_v": step})
+
+def integrator(args):
+    table = load(args.file, ["time", "vod", "phi1", "phi2"])
+    settled, step = settle(table, args.step_after, args.tolerance, args.hold_ns)
+    print_figures({"settle_ns": settled * 1e9, "step_v": step})
 
 
 # start-up settling
