@@ -32,7 +32,7 @@ esac
 dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 mkdir -p "$dir"
 
-iverilog -g2012 -Wall -Wno-timescale -s "$top" -o "$dir/$top.vvp" "${sources[@]}"
+iverilog -g2012 -grelative-include -Wall -Wno-timescale -s "$top" -o "$dir/$top.vvp" "${sources[@]}"
 cd "$dir"
 vvp -n "$top.vvp" "$@" | tee "$top.log"
 

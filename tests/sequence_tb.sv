@@ -45,129 +45,17 @@ module sequence_tb;
     always @(posedge cmp_clk)
         cmp_q <= integrated > 0.0;
 
+    // sequence monitor, from the project's root
+    `include "calibration_monitor.svh"
+
     // failure report
     int failures = 0;
-    int clocks;
 
     task automatic fail(string what);
         failures++;
         if (failures <= PrintLimit)
             $display("FAIL: offset %0.3f steps, clock %0d: %s", offset, clocks, what);
     endtask
-
-    // monitor, sampled mid-cycle
-    int         en_clock, done_clock, reset_fall_clock, strobe_clock, reset_high_clocks;
-    int         reset_pulses, strobes;
-    logic [5:0] expected, trial;
-    logic [5:0] last_trim;
-    logic       last_en, last_reset, last_strobe, last_divide, last_done;
-
-    always @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            clocks <= 0;
-        else
-            clocks <= clocks + 1;
-
-    always @(negedge clk) begin
-        if (!rst_n) begin
-            en_clock          = -1;
-            done_clock        = -1;
-            reset_fall_clock  = -1;
-            strobe_clock      = -1;
-            reset_high_clocks = 0;
-            reset_pulses      = 0;
-            strobes           = 0;
-            expected          = 6'b100000;
-            trial             = 6'b100000;
-        end else begin
-            // Icarus 13 takes an if on $isunknown of a concatenation as true
-            if ((^{trim, trim_half, cal_en, int_reset, cmp_clk, clk_half, cal_done}) === 1'bx)
-                fail("an output is unknown");
-
-            if (clocks > 1 && clk_half == last_divide)
-                fail("clk_half did not toggle");
-
-            // start-up wait
-            if (en_clock < 0) begin
-                if (trim !== 6'b100000 || trim_half !== 1'b1)
-                    fail($sformatf("trim %0d, trim_half %b during the wait", trim, trim_half));
-                if (int_reset || cmp_clk || cal_done)
-                    fail("int_reset, cmp_clk or cal_done during the wait");
-            end
-
-            if (cal_en && !last_en) begin
-                en_clock = clocks;
-                if (clocks != WaitClocks)
-                    fail($sformatf("cal_en rose after %0d clocks, not %0d", clocks, WaitClocks));
-            end
-
-            // integrator reset opens every bit, for one clock
-            if (int_reset && !last_reset) begin
-                if (reset_pulses == 0) begin
-                    if (clocks - en_clock != SettleClocks)
-                        fail($sformatf("first int_reset %0d clocks after cal_en", clocks - en_clock));
-                end else if (clocks - strobe_clock != 1) begin
-                    fail("int_reset did not follow the strobe by one clock");
-                end
-
-                if (reset_pulses > 0) begin
-                    if (!cmp_q)
-                        expected = expected & ~trial;
-                    trial = trial >> 1;
-                    expected = expected | trial;
-                end
-
-                if (trim !== expected)
-                    fail($sformatf("code %0d at int_reset %0d, expected %0d",
-                                   trim, reset_pulses, expected));
-                if (trim_half !== (reset_pulses < Bits))
-                    fail($sformatf("trim_half %b at int_reset %0d", trim_half, reset_pulses));
-                reset_pulses++;
-            end
-
-            if (int_reset)
-                reset_high_clocks++;
-            if (!int_reset && last_reset) begin
-                if (reset_high_clocks != 1)
-                    fail($sformatf("int_reset held %0d clocks", reset_high_clocks));
-                reset_high_clocks = 0;
-                reset_fall_clock = clocks;
-            end
-
-            // one-clock strobe after the develop time
-            if (cmp_clk && !last_strobe) begin
-                strobes++;
-                strobe_clock = clocks;
-                if (clocks - reset_fall_clock != DevelopClocks)
-                    fail($sformatf("strobe %0d clocks after int_reset fell", clocks - reset_fall_clock));
-            end
-            if (!cmp_clk && last_strobe && clocks - strobe_clock != 1)
-                fail("cmp_clk held more than one clock");
-
-            if (en_clock >= 0 && trim !== last_trim && !(int_reset && !last_reset))
-                fail("code moved outside an int_reset clock");
-
-            if (cal_done && !last_done) begin
-                done_clock = clocks;
-                if (clocks - en_clock != CalClocks)
-                    fail($sformatf("cal_done %0d clocks after cal_en, not %0d",
-                                   clocks - en_clock, CalClocks));
-                if (cal_en || int_reset || cmp_clk)
-                    fail("cal_en, int_reset or cmp_clk high at cal_done");
-                if (reset_pulses != Bits + 1 || strobes != Bits)
-                    fail($sformatf("%0d int_reset pulses and %0d strobes", reset_pulses, strobes));
-            end
-            if (done_clock >= 0 && (!cal_done || trim !== last_trim || trim_half || int_reset || cmp_clk))
-                fail("outputs moved after cal_done");
-        end
-
-        last_trim   = trim;
-        last_en     = cal_en;
-        last_reset  = int_reset;
-        last_strobe = cmp_clk;
-        last_divide = clk_half;
-        last_done   = cal_done;
-    end
 
     // one calibration from reset
     task automatic calibrate(real value);

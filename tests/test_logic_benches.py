@@ -70,7 +70,7 @@ def test_fault_fails_logic_bench(tmp_path):
 
     image = tmp_path / "logic_tb.vvp"
     subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "logic_tb", "-o", str(image),
+        ["iverilog", "-g2012", "-grelative-include", "-Wall", "-Wno-timescale", "-s", "logic_tb", "-o", str(image),
          str(ROOT / "tests/logic_tb.sv"), str(tmp_path / "rtl/vetfold_cal.sv"),
          str(ROOT / "model/vetfold_int.sv")],
         check=True,

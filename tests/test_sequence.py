@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 def test_sequence(tmp_path):
     image = tmp_path / "sequence.vvp"
     subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "sequence_tb",
+        ["iverilog", "-g2012", "-grelative-include", "-Wall", "-Wno-timescale", "-s", "sequence_tb",
          "-o", str(image), str(ROOT / "tests/sequence_tb.sv"), str(ROOT / "rtl/vetfold_cal.sv")],
         check=True,
     )
