@@ -10,7 +10,7 @@ RTL = rtl/vetfold_cal.sv
 COSIM_TOP = rtl/vetfold_cal_cosim.sv
 IVERILOG_FLAGS = -g2012 -Wall -Wno-timescale
 
-.PHONY: all deps rtl gds extracted rule-check layout-picture test check top crossings offset-draw clean
+.PHONY: all deps rtl gds extracted rule-check layout-picture test check top crossings offset-draw model-records clean
 
 all: rtl
 
@@ -85,6 +85,20 @@ offset-draw: deps rtl extracted
 	$(PYTHON) scripts/offset_table.py table --runs build/offset_draw/spec/top \
 		--output doc/offset_draw.rst \
 		--title "Offsets of 30 samples at ff_m40C_1v32, seed $(OFFSET_DRAW_SEED), extracted core, commit $(shell git rev-parse --short HEAD)"
+
+# The calibration on the model and the logic, 1001 raw offsets over the trim
+# range a corner and a sine of 1024 cycles, outside CI. The model bench runs
+# two corners at a time, then MODEL_RECORDS_JOBS vvp at a time, one thread
+# each, on the extracted core.
+MODEL_RECORDS_JOBS ?= 3
+MODEL_RECORDS_OUT = build/model_records
+MODEL_RECORDS_CORNERS = tt_27C_1v20 ss_85C_1v08 ss_m40C_1v08 ff_m40C_1v32
+model-records: deps rtl extracted
+	printf '%s\n' $(MODEL_RECORDS_CORNERS) | OMP_NUM_THREADS=1 xargs -P 2 -I CORNER \
+		signoff sim -j 1 signoff/vetfold.toml model --corner CORNER --out $(MODEL_RECORDS_OUT)/CORNER
+	$(PYTHON) scripts/model_records.py cases --out $(MODEL_RECORDS_OUT)
+	$(PYTHON) scripts/model_records.py run --out $(MODEL_RECORDS_OUT) --jobs $(MODEL_RECORDS_JOBS)
+	$(PYTHON) scripts/model_records.py table --out $(MODEL_RECORDS_OUT) --output doc/model_records.rst
 
 # everything that CI runs: build, signoff of both configurations and the tests
 # Every step runs even when one before it fails, so that CI shows them all.

@@ -27,7 +27,7 @@
 `timescale 1ns / 1ps
 
 module vetfold_int #(
-    // Defaults are the model bench's block runs at tt_27C_1v20 (README, Model).
+    // Defaults are the model bench's block runs at tt_27C_1v20 (README, Real-number model).
     // OTA
     parameter real alpha      = 0.5,        // splitter share into VA
     parameter real gm_in      = 4.724e-3,   // input pair, S
