@@ -102,12 +102,16 @@ model-records: deps rtl extracted
 
 # everything that CI runs: build, signoff of both configurations and the tests
 # Every step runs even when one before it fails, so that CI shows them all.
+# The tests run beside the sign-off, their report printed after it, which
+# takes their few minutes off CI's time. They call no signoff command.
 check: deps rtl extracted
 	status=0; \
+	$(PYTHON) -m pytest -q tests/ > build/pytest.log 2>&1 & tests=$$!; \
 	$(PYTHON) scripts/rule_check.py build/gds/ota_core.gds || status=1; \
 	signoff run signoff/ota_core.toml || status=1; \
 	signoff run signoff/vetfold.toml || status=1; \
-	$(PYTHON) -m pytest -q tests/ || status=1; \
+	wait $$tests || status=1; \
+	echo; echo "== pytest"; cat build/pytest.log; \
 	exit $$status
 
 clean:

@@ -145,22 +145,18 @@ module vetfold_int #(
         dy = (ci * ix + (ci + Cx) * iy) / Det;
     endtask
 
-    // fourth-order Runge-Kutta, one step every dt
-    real k[4][5];
+    // fourth-order Runge-Kutta, one step every dt, its stages summed as they come
+    real sum_x, sum_y, sum_cs, sum_va, sum_i;
 
-    task keep(input int stage);
-        k[stage][0] = dx; k[stage][1] = dy; k[stage][2] = dvcs; k[stage][3] = dva; k[stage][4] = di;
+    // slope at the state plus h times the last slope, added with its weight
+    task stage(input real h, input real weight);
+        slope(x + h * dx, y + h * dy, vcs + h * dvcs, va + h * dva, i_ota + h * di);
+        sum_x = sum_x + weight * dx;
+        sum_y = sum_y + weight * dy;
+        sum_cs = sum_cs + weight * dvcs;
+        sum_va = sum_va + weight * dva;
+        sum_i = sum_i + weight * di;
     endtask
-
-    // slope at the state plus h times stage's slope
-    task slope_from(input int stage, input real h);
-        slope(x + h * k[stage][0], y + h * k[stage][1], vcs + h * k[stage][2],
-              va + h * k[stage][3], i_ota + h * k[stage][4]);
-    endtask
-
-    function real rk4(input int n);
-        return Step / 6.0 * (k[0][n] + 2.0 * k[1][n] + 2.0 * k[2][n] + k[3][n]);
-    endfunction
 
     // #(dt) rounds to the 1 ps precision while Step does not
     initial
@@ -172,18 +168,19 @@ module vetfold_int #(
         if (phi1)
             vcs = -vin;
         slope(x, y, vcs, va, i_ota);
-        keep(0);
-        slope_from(0, 0.5 * Step);
-        keep(1);
-        slope_from(1, 0.5 * Step);
-        keep(2);
-        slope_from(2, Step);
-        keep(3);
-        x     = x + rk4(0);
-        y     = y + rk4(1);
-        vcs   = vcs + rk4(2);
-        va    = va + rk4(3);
-        i_ota = i_ota + rk4(4);
+        sum_x = dx;
+        sum_y = dy;
+        sum_cs = dvcs;
+        sum_va = dva;
+        sum_i = di;
+        stage(0.5 * Step, 2.0);
+        stage(0.5 * Step, 2.0);
+        stage(Step, 1.0);
+        x     = x + Step / 6.0 * sum_x;
+        y     = y + Step / 6.0 * sum_y;
+        vcs   = vcs + Step / 6.0 * sum_cs;
+        va    = va + Step / 6.0 * sum_va;
+        i_ota = i_ota + Step / 6.0 * sum_i;
         if (y > v_rail)
             y = v_rail;
         else if (y < -v_rail)

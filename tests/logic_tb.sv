@@ -15,6 +15,8 @@ module logic_tb;
     localparam int  Bits          = 6;
     localparam int  TimeoutClocks = 200;
     localparam int  PrintLimit    = 20;
+    // A run that has failed this often stops, since more cases add nothing.
+    localparam int  StopFailures  = PrintLimit;
 
     // Model step. At 0.16 ns every strobe's vod of a run through all 63
     // levels agreed with the model's own 0.1 ns within 6 uV (1e-5 units), at
@@ -180,6 +182,11 @@ module logic_tb;
 
     int limit, level;
 
+    // room for another calibration
+    function automatic bit more();
+        return runs < limit && failures < StopFailures;
+    endfunction
+
     initial begin
         unit = model.v_unit;
         // a shorter run for quick checks, all cases by default
@@ -189,25 +196,27 @@ module logic_tb;
 
         // Each side of every decision level, 2 k - 64 units for k = 1 to 63,
         // which also spans the whole trim range
-        for (level = 1; level <= 63 && runs < limit; level++) begin
+        for (level = 1; level <= 63 && more(); level++) begin
             calibrate(2.0 * level - 64.0 - LevelMargin);
-            if (runs < limit)
+            if (more())
                 calibrate(2.0 * level - 64.0 + LevelMargin);
         end
 
         // beyond both ends
-        if (runs < limit) calibrate(-64.0 - LevelMargin);
-        if (runs < limit) calibrate(64.0 + LevelMargin);
-        if (runs < limit) calibrate(-FarOffset);
-        if (runs < limit) calibrate(FarOffset);
+        if (more()) calibrate(-64.0 - LevelMargin);
+        if (more()) calibrate(64.0 + LevelMargin);
+        if (more()) calibrate(-FarOffset);
+        if (more()) calibrate(FarOffset);
 
         // reset at the third strobe, then a whole calibration from reset
-        if (runs < limit) begin
+        if (more()) begin
             abort(-20.0 - LevelMargin, 3);
             calibrate(21.0 + LevelMargin);
         end
 
-        if (limit >= Cases && runs != Cases)
+        if (failures >= StopFailures)
+            $display("FAIL: stopped after %0d calibrations at %0d failures", runs, failures);
+        else if (limit >= Cases && runs != Cases)
             fail($sformatf("%0d calibrations, not %0d", runs, Cases));
         if (failures > PrintLimit)
             $display("FAIL: %0d more failures not printed", failures - PrintLimit);
