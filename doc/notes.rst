@@ -898,6 +898,32 @@ Model runs of the logic bench went to NaN at a 0.2 ns step (``logic``)
    model stops at start-up on a step that is not a whole number of
    picoseconds, which its delay would round.
 
+Model records of a model that had changed (``make model-records``)
+   The first whole run compiled the model and took its parameters while the
+   model still had a hard output clip and the CMFB's phi1 load, and its
+   table named the commit current when the table was written, which held the
+   new model. A spot check of the new model's sine gave a third harmonic of
+   -102.6 dBc where the table said -162.6 dBc. ``run`` now records a hash of
+   the benches, the model, the logic and each corner's parameters, and
+   ``table`` refuses records whose sources changed since. The records in
+   ``doc/model_records.rst`` were run again on the model of the CI run.
+
+CI of 30.2 minutes with the model and the logic (``signoff run``, CI run of commit 729ddfe)
+   The whole ``.ci/run`` took 164 CPU-minutes and 30 min 15 s on 8 cores,
+   against 30 minutes. signoff starts runs in the order of the rows, so the
+   cal_range and cal_decision runs, whose rows came last, started 15 minutes
+   in, and the spec ended at 21.9 minutes. The faults then took 6.1 minutes,
+   most of it the logic fault's whole logic bench, and the tests ran after
+   both. Every run was also slower than in the CI run of commit 7b11077: the
+   longest integrator run took 2.4 minutes against 1.9, and the one at
+   ss_85C_1v08 took 2.3 minutes run alone just after, where it took 1.8 in
+   the CI run itself, so the machine itself was slower. The
+   model now sums its Runge-Kutta stages as they come, a third faster, the
+   logic bench stops once it has failed 20 times, the cal_range and
+   cal_decision rows come before the blocks' rows, and ``make check`` runs
+   the tests beside the sign-off. The CI run of commit 8c97879 then took
+   132 CPU-minutes and 17 min 28 s, its spec 16.8 minutes and its faults 20 s.
+
 Drawn OTA core
 --------------
 

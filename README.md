@@ -49,6 +49,7 @@ under `spice/` holds its one block, built only of these and of our own blocks.
 | vetfold | `spice/vetfold.spice` | analog top of the blocks above |
 | integrator | `spice/integrator.spice` | the application: 1 pF sampling and integrating MIM capacitors a side, the bottom plates shorted on phi1e |
 | vetfold_cal | `rtl/vetfold_cal.sv` | reset, divider, start-up wait, search, integrator reset, done |
+| vetfold_int | `model/vetfold_int.sv` | real-number model of the calibrated integrator, for Icarus |
 
 The analog top has these ports.
 
@@ -75,14 +76,16 @@ OTA's first-cut sizes from them.
 ## Results
 
 Every figure below comes from one `signoff run signoff/vetfold.toml`, in the
-CI run of commit 7b11077 in a fresh clone with an empty HOME (`.ci/run`,
+CI run of commit 8c97879 in a fresh clone with an empty HOME (`.ci/run`,
 2026-12-26). Each bench there simulates the drawn ota_core as extracted with
 its capacitance, its fingers merged into the schematic's devices, and every other block from its schematic with estimated wire
 loads. signoff labels these runs schematic, since not every block is
 extracted. The last column says extracted core for the benches that hold
-ota_core and schematic for the blocks' own benches. No figure here comes from
-the model. Where a row has mismatch samples, the cell gives the range over
-its five samples. The cal_range rows give the range over their cases.
+ota_core and schematic for the blocks' own benches. model_agreement sets the
+real-number model's settling against the transistors' (model against
+extracted core), and the logic's two rows run the RTL in Icarus, around the
+model and alone. Where a row has mismatch samples, the cell gives the range
+over its five samples. The cal_range rows give the range over their cases.
 
 | Row | Limit | tt_27C_1v20 | ss_85C_1v08 | ss_m40C_1v08 | ff_m40C_1v32 | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -101,6 +104,9 @@ its five samples. The cal_range rows give the range over their cases.
 | function | at most 1 | 0.0829 | 0.0897 | 0.0818 | 0.0973 | % | extracted core |
 | function_long | at most 1 | 0.0539 |  |  |  | % | extracted core |
 | startup | at most 5 | 1.75 | 3.45 | 1.75 | 1.15 | us | extracted core |
+| model_agreement | at most 10 | 5.63 | 1.70 | 6.96 | 7.42 | % | model against extracted core |
+| logic_bench | at most 0 | 0 |  |  |  | failures | RTL around the model |
+| logic_reset | at most 0 | 0 |  |  |  | outputs | RTL |
 | boot_on_resistance | at most 200 | 74.1 | 114.6 | 118.0 | 54.7 | Ohm | schematic |
 | switch_device_voltage | at most 1.65 | 1.48 | 1.4 | 1.45 | 1.58 | V | schematic |
 | cal_input_resistance | at most 1000 | 140.8 | 172.2 | 192.1 | 113.2 | Ohm | schematic |
@@ -122,9 +128,9 @@ its five samples. The cal_range rows give the range over their cases.
 dc_gain_stretch is a stretch row and gates nothing. The offsets are the
 integrator's mean step per cycle with zero input, over eight cycles, as a
 magnitude. Noise is estimated from `.noise`, since ngspice has no periodic
-noise analysis and its devices are silent in transient. The rows of the model,
-the logic's bench, its reset test and its flow are not built yet and stand on
-the pending list.
+noise analysis and its devices are silent in transient. The logic's bench and
+reset test have no corner, and their figures stand in the typical column. The
+rows of the logic's flow are not built yet and stand on the pending list.
 
 The extracted core keeps the margins that we sized in before drawing, 3 dB
 over the gain limit and 4 deg over both phase margin limits: at least 83.7 dB
@@ -191,6 +197,11 @@ offsets reach 3.44 mV, and after calibration the worst is 0.382 mV
 (sample 22), the rms 0.199 mV, and none lies beyond 1 mV. The search less the
 operation is 0.122 mV rms there, with slope 0.902.
 
+On the model, where no switch charge reaches the search, the worst of 1001
+raw offsets a corner across the trim range ends at 0.30 to 0.43 mV over the
+four corners, 0.43 mV at ss_85C_1v08 (`make model-records`, Real-number
+model).
+
 ### Start-up and the crossings
 
 The output common mode reaches 10 mV of vcm_out 1.15 to 3.45 us after the
@@ -209,20 +220,135 @@ cross loop gain of 0.765 at ff 85 C 1.08 V, which missed before the tail bias
 copy got its own drain, a gap of 0.62 ns at ff -40 C 1.32 V with slow
 passives, and start-up within 2.25 us.
 
+### Real-number model
+
+`model/vetfold_int.sv` is a real-number model of the calibrated integrator
+for Icarus, not for synthesis. It holds the OTA as a transconductor with its
+feedforward path (gm_ff, the input pair's share through T5) and its boost
+path (VA on CA with ro_a, driving T2a's gm_b), a non-dominant pole p_fold,
+the output node with ro_b and c_b, slewing at i_slew, T2a's boost limited to
+i_boost, and an output stage whose outward current falls from v_knee to
+nothing at v_rail. Around it sit Cs, Ci, the next stage's load, the OTA's
+input capacitance and the summing node's, the transfer switches with their
+resistance and turn-on delay, the input short of cal_en, int_reset with the
+VA equaliser, the trim DAC as input-referred units and the comparator. Its
+equations head the file.
+
+The `model` bench (`scripts/model_bench.py`) gives the model its parameters
+at each corner from block runs of the same netlists: the open-loop AC
+response at 2 pF and 1 pF loads fitted to a DC gain, a dominant pole, the
+doublet of the VA path and a non-dominant pole (`bench/model_ota.sp`, the
+CMFB in its transfer phase), the boost limit from the OTA with its outputs
+held (`bench/model_held.sp`), the slew and the knee from the open-loop step
+into 1 pF, the DAC step at the OTA's input in closed loop
+(`bench/model_dac.sp`), and the switches' resistance, turn-on and the
+summing node's capacitance (`bench/model_switch.sp`). It then runs the
+`integrator` bench's own deck on the transistors and the model on the same
+step, and prints `settle_error_pct`, the magnitude of the difference of the
+two 0.1% settling times against the transistors' (model_agreement in the
+table above, against the settling row). The model's settling time and its
+parameters below are from the CI run, fitted to block runs with ota_core
+extracted and every other block schematic:
+
+| Figure | tt_27C_1v20 | ss_85C_1v08 | ss_m40C_1v08 | ff_m40C_1v32 |
+|---|---|---|---|---|
+| 0.1% settling, model (ns) | 43.5 | 57.2 | 45.2 | 32.6 |
+| dominant pole (kHz) | 116 | 84 | 166 | 152 |
+| doublet pole, 1/(ro_a CA) (MHz) | 1.15 | 1.34 | 1.20 | 1.14 |
+| doublet zero (MHz) | 25.7 | 20.9 | 26.7 | 34.2 |
+| non-dominant pole p_fold (MHz) | 377 | 332 | 417 | 434 |
+| largest fit error, gain (dB) | 0.57 | 0.72 | 0.47 | 0.43 |
+| largest fit error, phase (deg) | 1.16 | 1.88 | 0.82 | 0.59 |
+| gm_ff (mS) | 2.36 | 2.02 | 2.43 | 2.77 |
+| gm_b (mS) | 1.49 | 1.31 | 1.70 | 1.81 |
+| ro_b (kOhm) | 435 | 524 | 284 | 372 |
+| c_b (pF) | 1.15 | 1.41 | 1.16 | 1.01 |
+| c_in (pF) | 0.395 | 0.389 | 0.412 | 0.415 |
+| c_sum (fF) | 57 | 58 | 58 | 56 |
+| i_slew (uA) | 368 | 365 | 323 | 355 |
+| i_boost (uA) | 360 | 307 | 307 | 399 |
+| v_knee (V) | 0.341 | 0.273 | 0.373 | 0.477 |
+| v_rail (V) | 1.158 | 1.029 | 1.043 | 1.286 |
+| v_unit (mV) | 0.359 | 0.423 | 0.302 | 0.299 |
+| r_transfer (Ohm) | 124 | 186 | 178 | 94 |
+| t_on (ns) | 0.16 | 0.27 | 0.28 | 0.10 |
+
+The model settles 1.7 to 7.4% early, within the 10% of the limit but beyond
+our aim of 5% at three corners. Its overshoot decays faster than
+the transistors' and its later ring is about half theirs, so where a ring
+peak of the transistors sits just inside the 0.1% band, as the third one
+does at ff_m40C_1v32 (0.94 mV against 1 mV), the row's measure stands on a
+knife edge (review M5). The model leaves out the summing switches' kick at
+the end of the transfer, the common-mode loop, noise and mismatch.
+`tests/model_tb.sv` gives the model known answers, and `tests/test_model.py`
+holds its step to the same equations written in numpy.
+
+`make model-records`, outside CI, runs the calibration through the model and
+the RTL at each corner's parameters over 1001 raw offsets evenly across the trim
+range, with comparator offsets drawn at 5 mV sigma, and a long sampled sine
+through the integrator, and writes `doc/model_records.rst`. Its run on the
+model of commit 8c97879, with each corner's parameters from its own model
+bench run, took 218 CPU-minutes and 36 minutes at 7 jobs. Every case
+reached cal_done, and every figure is the model's:
+
+| Corner | Median (mV) | 99th percentile (mV) | Worst (mV) | Sine error (% of 1 V) | Largest harmonic (dBc) |
+|---|---|---|---|---|---|
+| tt_27C_1v20 | 0.180 | 0.356 | 0.364 | 0.0049 | -102.6 |
+| ss_85C_1v08 | 0.211 | 0.419 | 0.426 | 0.0079 | -95.0 |
+| ss_m40C_1v08 | 0.151 | 0.299 | 0.306 | 0.0073 | -99.3 |
+| ff_m40C_1v32 | 0.150 | 0.296 | 0.303 | 0.0032 | -126.9 |
+
+The calibrated offset is the mean step of eight zero-input cycles, as in
+`top`. Its worst lies within one unit plus 0.005 mV, the comparator's share,
+and no case passes 0.5 mV. The model has no switch charge, so it holds the
+search's own residual and not the gap between the search and operation that
+the transistor samples show (Calibration). The sine's third harmonic comes
+from the output stage's knee, which the peaks of 0.5 V pass at every
+corner.
+
+### Logic
+
+`tests/logic_tb.sv` runs `rtl/vetfold_cal.sv` around the model at its
+typical parameters (`logic`, no corners, since the RTL has none): 131
+calibrations, offsets 0.1 unit either side of each of the 63 decision levels
+and beyond both ends of the range, each checked for its final code against
+the ideal search, its residual within one unit, 45 clocks from cal_en to
+cal_done, one clock of int_reset before each trial and before cal_done, the
+code moving only under int_reset, trim_half dropped with the last int_reset,
+and a reset in the middle of a search. A run stops once it has counted 20
+failures, which is all that a planted fault needs. `tests/reset_tb.sv` (`logic_reset`)
+holds rst_n low from power-up with cmp_q unknown and counts the unknown
+outputs from the fall of rst_n through the calibration. Both benches share
+their sequence monitor with `tests/sequence_tb.sv`, whose ideal comparator
+sweeps every step at eleven places.
+
+Four faults are planted, each a patch that signoff applies to a copy:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `tests/faults/discharge_cascode_gate.patch` | boot_switch's discharge cascode gated from on_b | `switch_device_voltage` |
+| `tests/faults/cmfb_sense_oversized.patch` | the CMFB's sensing capacitors sized a third of CA, which the model's c_b takes up (1.4 to 4.2 pF at ss_85C_1v08) | `unity_gain_frequency` |
+| `tests/faults/last_bit_kept.patch` | the last trial's decision not applied | `logic_bench` |
+| `tests/faults/tin_gate_via.patch` (ota_core) | Tinn's gate straps without Via1 | LVS |
+
 ### CI cost
 
-The CI run above took 100 CPU-minutes (5932.4 s user and 39.7 s system, from
-`/usr/bin/time -v`) and 13 minutes 57 seconds on 8 cores, with nothing else
+The CI run above took 132 CPU-minutes (7890.0 s user and 53.2 s system, from
+`/usr/bin/time -v`) and 17 minutes 28 seconds on 8 cores, with nothing else
 running, against the 200 CPU-minutes and 30 minutes that CI must fit. The
-largest benches, by the run time of their single-threaded ngspice runs from
-the run folders' file times, were `top` (24 runs, 66 minutes, the longest 3.1
-minutes), `cal_range` (4 runs, 9.8 minutes, the longest 2.5), `integrator`
-(4 runs, 6.3 minutes) and `cal_decision` (4 runs, 6.0 minutes). The benches
-with the logic run at ngspice's own trtol of 7 with a largest step of 2 ns,
-and the integrator at reltol 1e-3 and chgtol 1e-15 (Design notes). A
-machine of 2 cores would need about 50 minutes for the same CPU time, or
-about 80 at the 1.6 times that earlier CI runs of the same netlists took on
-a busier machine (an estimate, not a run). Each bench's `minutes` bound is at
+largest benches, by the run time of their single-threaded runs from the run
+folders' file times, were `top` (24 runs, 80 minutes, the longest 4.3
+minutes), `cal_range` (4 runs, 10.1 minutes, the longest 2.9), `integrator`
+(4 runs, 10.1 minutes), `model` (4 runs, 9.8 minutes, the longest 2.7),
+`cal_decision` (4 runs, 6.8 minutes) and `logic` (one run, 3.5 minutes). The
+faults took 20 s after the spec, and the tests ran beside the sign-off. The
+same netlists took up to 1.6 times as long as in the CI run of commit
+7b11077, 100 CPU-minutes before the model and the logic's benches (the
+integrator 10.1 minutes against 6.3, top 80 against 66), because the
+machine itself was slower on the day (Design notes, CI of 30.2 minutes). The benches with the logic run at ngspice's own trtol of 7 with a
+largest step of 2 ns, and the integrator at reltol 1e-3 and chgtol 1e-15
+(Design notes). A machine of 2 cores would need about 66 minutes for the
+same CPU time (an estimate, not a run). Each bench's `minutes` bound is at
 least three times its longest run in this CI run.
 
 The plot below is the nominal run at tt_27C_1v20 with the extracted core, from
@@ -316,9 +442,17 @@ and its table in `doc/offset_draw.rst`:
 
     make offset-draw
 
+The calibration on the model and the logic over 1001 raw offsets a corner
+and a sine of 1024 cycles, outside CI, and their tables in
+`doc/model_records.rst` (MODEL_RECORDS_JOBS vvp runs at a time, 3 unless
+given):
+
+    make model-records MODEL_RECORDS_JOBS=8
+
 `.ci/run` installs the packages (`make` and `patch` from Debian, then `make
 deps`) and runs `make check`, then prints
-`signoff/pending`. The last line of `signoff run` is its verdict, and only
+`signoff/pending`. `make check` runs the tests beside the sign-off and prints
+their report after it. The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict
 is SIGNOFF OPEN. Its time and cost are under CI cost above.
 
@@ -328,3 +462,4 @@ is SIGNOFF OPEN. Its time and cost are under CI cost above.
 - `doc/notes.rst`, the design failures met on the way, with cause and fix
 - `doc/crossings.rst`, the Crossings table, generated by `make crossings`
 - `doc/offset_draw.rst`, the offsets of a draw of 30 samples at ff_m40C_1v32, generated by `make offset-draw`
+- `doc/model_records.rst`, the calibration and the sine on the model, generated by `make model-records`
