@@ -1,14 +1,14 @@
 // Sequence monitor of vetfold_cal, sampled mid-cycle. Included inside the
 // module of sequence_tb and logic_tb, after the signals and before the task
-// fail, which prints clocks. Icarus looks for an include in the working
-// directory and not beside the including file, so the benches compile from the
-// project's root.
+// fail, which prints clocks. The benches compile with -grelative-include, so
+// Icarus finds it beside them from any folder.
 //
 // Needs from the bench
 //   signals      clk rst_n cmp_q trim trim_half cal_en int_reset cmp_clk
 //                clk_half cal_done
 //   task         fail(string what)
 //   localparams  WaitClocks SettleClocks DevelopClocks CalClocks Bits
+//                (tests/calibration_clocks.svh)
 // Gives the bench
 //   clocks en_clock done_clock check_reset_values(string when)
 

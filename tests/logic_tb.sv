@@ -7,14 +7,7 @@
 
 module logic_tb;
 
-    localparam real ClockPeriod   = 100.0;
-    localparam int  WaitClocks    = 60;
-    localparam int  SettleClocks  = 8;
-    localparam int  DevelopClocks = 4;
-    localparam int  CalClocks     = 45;
-    localparam int  Bits          = 6;
-    localparam int  TimeoutClocks = 200;
-    localparam int  PrintLimit    = 20;
+    `include "calibration_clocks.svh"
     // A run that has failed this often stops, since more cases add nothing.
     localparam int  StopFailures  = PrintLimit;
 

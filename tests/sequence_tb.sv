@@ -3,14 +3,7 @@
 
 module sequence_tb;
 
-    localparam real ClockPeriod   = 100.0;
-    localparam int  WaitClocks    = 60;
-    localparam int  SettleClocks  = 8;
-    localparam int  DevelopClocks = 4;
-    localparam int  CalClocks     = 45;
-    localparam int  Bits          = 6;
-    localparam int  TimeoutClocks = 200;
-    localparam int  PrintLimit    = 20;
+    `include "calibration_clocks.svh"
 
     logic       clk = 1'b0;
     logic       rst_n;

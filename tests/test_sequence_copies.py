@@ -6,7 +6,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# benches that keep their own copies of the sequence's clocks for the shared monitor
+# the benches' one copy of the sequence's clocks, and the benches that include it
+CLOCKS = "tests/calibration_clocks.svh"
 BENCHES = ["tests/sequence_tb.sv", "tests/logic_tb.sv"]
 COPIES = ["WaitClocks", "SettleClocks", "DevelopClocks", "CalClocks"]
 
@@ -53,12 +54,18 @@ def test_cal_clocks_of_the_logic():
     assert logic_clocks()["CalClocks"] == 45
 
 
+def test_bench_copies_follow_the_logic():
+    text = (ROOT / CLOCKS).read_text()
+    # the shared monitor reads these
+    assert [name for name in COPIES if localparam(text, name) is None] == []
+    assert stale_copies(text, logic_clocks()) == {}
+
+
 @pytest.mark.parametrize("bench", BENCHES)
-def test_bench_copies_follow_the_logic(bench):
+def test_benches_take_the_one_copy(bench):
     text = (ROOT / bench).read_text()
-    # the shared monitor reads these from each bench
-    assert [name for name in COPIES if localparam(text, name) is None] == [], bench
-    assert stale_copies(text, logic_clocks()) == {}, bench
+    assert '`include "calibration_clocks.svh"' in text, bench
+    assert [name for name in COPIES if localparam(text, name) is not None] == [], bench
 
 
 def test_a_changed_copy_is_found(tmp_path):
@@ -69,7 +76,7 @@ def test_a_changed_copy_is_found(tmp_path):
 
 @pytest.mark.parametrize("name", COPIES)
 def test_a_changed_bench_copy_is_found(name):
-    text = (ROOT / "tests/logic_tb.sv").read_text()
+    text = (ROOT / CLOCKS).read_text()
     changed, count = re.subn(rf"(localparam\s+int\s+{name}\s*=\s*)(\d+);",
                              lambda m: f"{m.group(1)}{int(m.group(2)) + 1};", text)
     assert count == 1
